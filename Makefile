@@ -1,0 +1,54 @@
+# GAYBO: `make` runs the main job (the whole circuit at the typical corner, with its spectrum
+# plot); `make test` runs the measurement tests and the whole sign-off. `signoff` is a tool
+# the project needs (on PATH); only SIGNOFF PASS on its last line is signed off.
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+COSIM := build/cosim/gaybo_cal_fsm_cosim.so
+VENV := build/venv
+PY := $(VENV)/bin/python
+
+.PHONY: all main test meas-tests signoff cosim vgs-list clean
+all: main
+
+# the FSM as a d_cosim library (Verilator through ngspice's vlnggen); never committed
+cosim: $(COSIM)
+$(COSIM): rtl/gaybo_cal_fsm_cosim.v rtl/gaybo_cal_fsm.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../rtl/gaybo_cal_fsm_cosim.v ../../rtl/gaybo_cal_fsm.sv > vlnggen.log 2>&1 \
+	  || { tail -30 vlnggen.log; exit 1; }
+	test -f $(COSIM)
+
+# the gate-source pairs of the sampling path, generated from the netlists: build/ holds the
+# fresh copy that signoff's rebuilt check compares with the committed bench/vgs_devices.spice
+build/vgs_devices.spice: meas/vgs_list.tcl spice/gaybo_th.spice spice/gaybo_switch_pair.spice
+	mkdir -p build
+	tclsh meas/vgs_list.tcl > $@
+vgs-list: build/vgs_devices.spice
+	cp build/vgs_devices.spice bench/vgs_devices.spice
+
+# plotting only: matplotlib from PyPI into a venv of the project's own
+$(PY):
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q matplotlib numpy
+
+# the main job: th_sfdr at tt through signoff, its SFDR, and docs/plots/th_sfdr_tt.png
+main: $(COSIM) $(PY)
+	signoff sim signoff/gaybo.toml th_sfdr --corner tt | tee build/th_sfdr_tt.log
+	sfdr=$$(sed -n 's/^th_sfdr tt:.*sfdr_db=\([-0-9.]*\).*/\1/p' build/th_sfdr_tt.log); test -n "$$sfdr"; \
+	$(PY) docs/plot_spectrum.py build/signoff/gaybo.sim.th_sfdr/spec/th_sfdr/tt/th_sfdr \
+	  "th_sfdr at tt (make): whole circuit, 4.84375 MHz full scale, SFDR $$sfdr dBc" docs/plots/th_sfdr_tt.png
+
+meas-tests:
+	tclsh meas/tests/run.tcl
+
+# the whole sign-off; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN: every failure is pending)
+signoff: $(COSIM) build/vgs_devices.spice
+	mkdir -p build
+	signoff run signoff/gaybo.toml 2>&1 | tee build/signoff.log
+	@echo "---- signoff/pending (rows not met or not built yet)"; cat signoff/pending
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+test: meas-tests signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+th_ready: ready after reset release, power-up and bias start-up included, FSM in the loop (rows th_ready, no_early_valid)
+* vdd ramps 0 -> {vdd} in 100 ns and the 10 uA reference starts with it; rst_n is held low
+* until 300 ns and released while the bias is still starting (design review, finding 7).
+* test = 0: the product's search runs. Inputs shorted at 0.9 V through 200 ohm.
+* Prints t_ready_us (ready's rise less the release at 0.3 us), valid_before_cal (1 if ready
+* is ever high while rst_n is low or cal is high, or rises less than one period after cal
+* falls), code (the trim code at the end), and vgs_max_v through power-up and calibration
+* (row vgs_max_cal), with the device that sets it.
+.include bench/gaybo_stim.spice
+.include spice/gaybo_th.spice
+.include bench/vgs_devices.spice
+.model gaybo_fsm d_cosim simulation="$ROOT/build/cosim/gaybo_cal_fsm_cosim.so" delay=100p
+vss vss 0 0
+vdd vdd vss pwl(0 0 100n {vdd})
+iref vdd ibias pwl(0 0 100n 10u)
+vrst rst_n 0 pwl(0 0 300n 0 300.2n {vdd})
+vtest test 0 0
+xclk ph1 ph2 0 gaybo_clock
+xsrc vinp vinn 0 gaybo_source amp=0
+x1 vdd vss vinp vinn outp outn ph1 ph2 ibias rst_n test ready t5 t4 t3 t2 t1 t0 gaybo_th
+clp outp 0 2p
+cln outn 0 2p
+* reltol 1e-4: the 64 held samples agree with reltol 1e-5 within 0.01 dB of SFDR at tt, where
+* ngspice's default (1e-3) read 0.5 dB low (th_sfdr, tt, both runs in docs/failures.md)
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+.tran 1n 9u 0 1n uic
+.control
+save v(vdd) v(ready) v(rst_n) v(x1.cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) $vgs_nodes
+run
+* vgs through power-up and calibration (second plan review, case 3): S4 closes across railed
+* outputs at every trial; meas/pick.tcl prints vgs_max_v and the device that sets it
+echo "" > vgs.txt
+let i = 1
+let n = $#vgs_dev
+while i <= n
+  let x = vecmax(abs(v($vgs_hi[$&i]) - v($vgs_lo[$&i])))
+  echo "$vgs_dev[$&i] $&x" >> vgs.txt
+  let i = i + 1
+end
+meas tran t_rdy when v(ready)=0.9 rise=1
+meas tran t_cal when v(x1.cal)=0.9 fall=1
+let t_ready_us = (t_rdy - 300n) * 1e6
+echo "t_ready_us = $&t_ready_us"
+* ready high while reset is low, or together with cal, or within a period of cal's fall
+let early = (v(ready) gt 0.9) * ((v(rst_n) lt 0.9) + (v(x1.cal) gt 0.9))
+let valid_before_cal = (vecmax(early) gt 0) + ((t_rdy - t_cal) lt 95e-9)
+echo "valid_before_cal = $&valid_before_cal"
+let code = (32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))/v(vdd)
+let code_end = code[length(code) - 1]
+echo "code = $&code_end"
+.endc
+.end

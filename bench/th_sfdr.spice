@@ -1,0 +1,47 @@
+th_sfdr: whole circuit, full-scale 4.84375 MHz at 10 MS/s, 64 held samples (rows th_sfdr, th_sfdr_tt, vgs_max)
+* From the operating point with test = 1 (code 32, no search: cal falls after the reset
+* synchroniser), 8 cycles of lead-in, then 64 held values read 1 ns before each hold ends.
+* Prints (through meas/sfdr.tcl and meas/pick.tcl) sfdr_db, hd2_db, hd3_db and vgs_max_v, the
+* largest gate-source or gate-drain voltage over S1 (main switch, body devices, bootstrap
+* devices), S2, S2x, S3 and S4, with the device that sets it.
+.include bench/gaybo_stim.spice
+.include spice/gaybo_th.spice
+.include bench/vgs_devices.spice
+.model gaybo_fsm d_cosim simulation="$ROOT/build/cosim/gaybo_cal_fsm_cosim.so" delay=100p
+vss vss 0 0
+vdd vdd vss {vdd}
+iref vdd ibias 10u
+vrst rst_n 0 pwl(0 0 150n 0 150.2n {vdd})
+vtest test 0 {vdd}
+xclk ph1 ph2 0 gaybo_clock
+xsrc vinp vinn 0 gaybo_source amp=0.3
+x1 vdd vss vinp vinn outp outn ph1 ph2 ibias rst_n test ready t5 t4 t3 t2 t1 t0 gaybo_th
+* the specification's load: 2 pF on each output
+clp outp 0 2p
+cln outn 0 2p
+* reltol 1e-4: the 64 held samples agree with reltol 1e-5 within 0.01 dB of SFDR at tt, where
+* ngspice's default (1e-3) read 0.5 dB low (th_sfdr, tt, both runs in docs/failures.md)
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+.tran 100n 7.197u 0.897u 0.5n
+.control
+set specwindow=none
+save v(outp) v(outn) v(ph1) v(ph2) v(vdd) $vgs_nodes
+run
+* vgs: largest |gate-source| and |gate-drain| of each device over the sampled window
+echo "" > vgs.txt
+let i = 1
+let n = $#vgs_dev
+while i <= n
+  let x = vecmax(abs(v($vgs_hi[$&i]) - v($vgs_lo[$&i])))
+  echo "$vgs_dev[$&i] $&x" >> vgs.txt
+  let i = i + 1
+end
+let vd = v(outp) - v(outn)
+let hold = v(ph2)/v(vdd)
+let track = v(ph1)/v(vdd)
+linearize vd hold track
+wrdata th_sfdr.rec vd track hold
+fft vd
+wrdata th_sfdr.spec mag(vd)
+.endc
+.end

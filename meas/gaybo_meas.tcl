@@ -1,0 +1,158 @@
+# gaybo_meas.tcl: GAYBO's measurement procedures, read by meas/sfdr.tcl, meas/offset.tcl,
+# meas/pick.tcl and meas/tests. Every proc raises an error (never returns a stand-in value)
+# on a missing, short, non-finite, misphased or garbled record.
+#
+# Record files are written by a deck's .control with ngspice's `linearize` (the samples at the
+# read instants) and `wrdata`: each line holds (time value) pairs, one pair per vector.
+#   NAME.rec   vectors: held value, track clock / vdd, hold clock / vdd
+#   NAME.spec  vector:  mag(fft(held value)) from ngspice's `fft` with specwindow=none
+
+namespace eval gaybo {
+    variable period 100e-9          ;# one sample per 10 MHz period
+    variable nsamp 64               ;# coherent record: 31 input periods in 64 samples
+    variable fbin 31                ;# input 31/64 x 10 MHz = 4.84375 MHz
+}
+
+# Numbers only: Tcl's double() accepts "inf" and "nan" spellings; refuse them.
+proc gaybo::finite {x} {
+    if {![string is double -strict $x]} { return 0 }
+    set x [expr {double($x)}]
+    if {$x != $x} { return 0 }
+    if {abs($x) > 1e300} { return 0 }
+    return 1
+}
+
+# Read a wrdata file into a list of rows, each a list of the data columns (times dropped).
+# ncol: data vectors expected; nrow: rows expected (0: any).
+proc gaybo::read_wrdata {file ncol nrow} {
+    if {![file exists $file]} { error "record $file is missing" }
+    set fh [open $file r]
+    set text [read $fh]
+    close $fh
+    set rows {}
+    set times {}
+    set ln 0
+    foreach line [split $text \n] {
+        incr ln
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[llength $f] != 2 * $ncol} {
+            error "$file line $ln: [llength $f] columns, expected [expr {2 * $ncol}]"
+        }
+        set row {}
+        foreach {t v} $f {
+            if {![finite $t] || ![finite $v]} { error "$file line $ln: not a finite number: $line" }
+            lappend row [expr {double($v)}]
+        }
+        lappend times [expr {double([lindex $f 0])}]
+        lappend rows $row
+    }
+    if {$nrow > 0 && [llength $rows] != $nrow} {
+        error "$file holds [llength $rows] samples, expected $nrow"
+    }
+    if {[llength $rows] == 0} { error "$file holds no samples" }
+    return [list $times $rows]
+}
+
+# Held-value record: checks the count, the spacing (one period) and the phase of every
+# sample (read in hold: hold clock high, track clock low). Returns the held values.
+proc gaybo::read_record {file nrow} {
+    variable period
+    lassign [read_wrdata $file 3 $nrow] times rows
+    set t0 [lindex $times 0]
+    set i 0
+    foreach t $times row $rows {
+        if {$i > 0 && abs(($t - $t0) - $i * $period) > 1e-12} {
+            error "$file sample $i at $t s: not one period after the last (record misphased)"
+        }
+        lassign $row v track hold
+        if {$hold < 0.9 || $track > 0.1} {
+            error "$file sample $i at $t s read outside hold (track [format %.2f $track],\
+                   hold [format %.2f $hold] of vdd): clock phases swapped or misphased"
+        }
+        incr i
+    }
+    set vals {}
+    foreach row $rows { lappend vals [lindex $row 0] }
+    return $vals
+}
+
+# Spectrum as ngspice's fft gives it for a 64-point record: 33 bins, 0 to N/2.
+proc gaybo::read_spectrum {file} {
+    variable nsamp
+    lassign [read_wrdata $file 1 [expr {$nsamp / 2 + 1}]] times rows
+    set mags {}
+    foreach row $rows { lappend mags [lindex $row 0] }
+    return $mags
+}
+
+# |DFT| of a record, scaled as ngspice scales its fft (2/N per bin, N/2 included; 1/N at DC).
+proc gaybo::dft_mag {vals} {
+    set n [llength $vals]
+    set pi [expr {acos(-1)}]
+    set out {}
+    for {set k 0} {$k <= $n / 2} {incr k} {
+        set re 0.0; set im 0.0; set i 0
+        foreach v $vals {
+            set a [expr {2 * $pi * $k * $i / $n}]
+            set re [expr {$re + $v * cos($a)}]
+            set im [expr {$im - $v * sin($a)}]
+            incr i
+        }
+        set s [expr {$k == 0 ? 1.0 / $n : 2.0 / $n}]
+        lappend out [expr {$s * hypot($re, $im)}]
+    }
+    return $out
+}
+
+# Bin of harmonic h of the input bin, folded into 0 .. N/2.
+proc gaybo::alias {h} {
+    variable nsamp
+    variable fbin
+    set b [expr {($h * $fbin) % $nsamp}]
+    if {$b > $nsamp / 2} { set b [expr {$nsamp - $b}] }
+    return $b
+}
+
+# SFDR, HD2, HD3 (dBc) from ngspice's spectrum of the record. The spectrum must agree with
+# the record it claims to come from (a garbled or stale file fails), and the input bin must
+# hold the fundamental.
+proc gaybo::sfdr {recfile specfile} {
+    variable nsamp
+    variable fbin
+    set vals [read_record $recfile $nsamp]
+    set mags [read_spectrum $specfile]
+    set ref [dft_mag $vals]
+    set fund [lindex $mags $fbin]
+    if {$fund <= 0} { error "$specfile: no fundamental in bin $fbin" }
+    foreach m $mags r $ref {
+        if {abs($m - $r) > 1e-8 * $fund + 1e-4 * abs($r)} {
+            error "$specfile does not match the spectrum of $recfile (garbled or stale record)"
+        }
+    }
+    set worst 0.0
+    for {set k 1} {$k < [llength $mags]} {incr k} {
+        if {$k == $fbin} continue
+        set worst [expr {max($worst, [lindex $mags $k])}]
+    }
+    if {$worst >= $fund} { error "$specfile: a spur is as large as the fundamental" }
+    set db {x {expr {20 * log10($x)}}}
+    set floor [expr {$fund * 1e-12}]
+    set sfdr [apply $db [expr {$fund / max($worst, $floor)}]]
+    set hd2 [apply $db [expr {max([lindex $mags [alias 2]], $floor) / $fund}]]
+    set hd3 [apply $db [expr {max([lindex $mags [alias 3]], $floor) / $fund}]]
+    return [list $sfdr $hd2 $hd3 $fund]
+}
+
+# Worst pick: the pair with the largest value (by magnitude with -abs). Ties keep the first.
+proc gaybo::worst {pairs {mode -value}} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} { error "worst pick: no name-value pairs" }
+    set best ""
+    foreach {name v} $pairs {
+        if {![finite $v]} { error "worst pick: $name = $v is not a finite number" }
+        set key [expr {$mode eq "-abs" ? abs($v) : double($v)}]
+        if {$best eq "" || $key > [lindex $best 2]} { set best [list $name $v $key] }
+    }
+    return [lrange $best 0 1]
+}

@@ -1,0 +1,17 @@
+// gaybo_cal_fsm_cosim: d_cosim wrapper of gaybo_cal_fsm for ngspice (built by `ngspice vlnggen`,
+// which names its library after this .v file and reorders ports, hence one vector each way).
+//   din  = {cmp, test, rst_n, clk}                        d_cosim pins [cmp test rst_n clk]
+//   dout = {ota_rst, cmp_en, cal, ready, trim[5:0]}       pins [ota_rst cmp_en cal ready t5 .. t0]
+`timescale 1ns/10ps
+module gaybo_cal_fsm_cosim (
+    input  wire [3:0] din,
+    output wire [9:0] dout
+);
+  wire       ota_rst, cmp_en, cal, ready;
+  wire [5:0] trim;
+  gaybo_cal_fsm u_fsm (
+      .clk(din[0]), .rst_n(din[1]), .test(din[2]), .cmp(din[3]),
+      .ota_rst(ota_rst), .cmp_en(cmp_en), .cal(cal), .ready(ready), .trim(trim)
+  );
+  assign dout = {ota_rst, cmp_en, cal, ready, trim};
+endmodule

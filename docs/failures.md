@@ -1,0 +1,139 @@
+# GAYBO design failures
+
+Each entry: what failed, its cause, the fix, and the run that showed it (`signoff sim CONFIG
+BENCH --corner C`; block runs used the block's own working configuration while its first cut
+was made, and are named by bench). Newest blocks first within each section.
+
+## Switch pair (gaybo_switch_pair)
+1. **The kit's well diode broke the simulation.** Timestep too small in track, then about 6 uA
+   of input current from nowhere (source currents did not sum to zero); SFDR read 59-61 dBc.
+   Cause: sky130_fd_pr__model__parasitic__diode_pw2dn (and __diode_pw2nd_05v5) misbehave in this
+   ngspice set-up. Fix: a plain junction model in the cell, dpw2dn, with the kit's capacitance
+   figures for this well, and a 200 ohm ring resistor to vdd. Runs: switch leak decks with and
+   without the kit diode (37 pA without), at tt.
+2. **No operating point in track.** Starting from the operating point with s1 high failed at
+   1.04 ns. Cause: the boost capacitor is open at DC, so track has no real operating point.
+   Fix: benches start in hold (the whole-circuit decks start with cal = 1, which holds S1
+   open). Run: the switch's Ron deck, first version.
+3. **Bottom-plate undershoot.** vgs_max 2.19 V on mkp (gate s1 to cbbp) at turn-on. Cause: the
+   bottom plate floated and swung -0.26 to -0.39 V while the gate charged. Fix: m9s (2/0.15, gate
+   s1) holds the bottom plate at the input from s1's edge on. Run: switch_sfdr at tt, first
+   version.
+4. **PMOS top-plate charger overstressed.** 2.05 V gate to cbtp at turn-off. Cause: gp reaches 0
+   before the boost capacitor's bottom plate falls. Fix: an nfet charger driven by a clock
+   doubler (ck2, ck2b); the pfet removed. Run: switch_sfdr at tt.
+5. **Default tolerances misread SFDR.** SFDR read 2.5 dB high at tt and 12 dB high at ss_cold.
+   Cause: ngspice's default reltol of 1e-3 shows directly as error in the 64 samples. Fix:
+   reltol 1e-5 in the bench (agrees with 1e-6 within 0.1 dB at tt). Run: switch_sfdr at tt and
+   ss_cold with reltol 1e-3, 1e-5 and 1e-6.
+6. **Overshoot on kp at ff_hot.** SFDR 77.5 dBc and 1.943 V. Cause: m6 (1/0.15) turned m8 off
+   slowly and let s1's edge lift kp. Fix: m6 widened to 3/0.15: 79.5 dBc and 1.937 V (the
+   voltage still over the 1.90 V budget, under the 1.98 V limit). Run: switch_sfdr at ff_hot.
+7. **The first edges after power-up and calibration overstressed the clock doubler**
+   (second plan review, case 3, found by th_ready's vgs_max_v: 2.47 V on xmq2 at tt, 2.65 V at
+   ff_hot; the top-plate chargers xmcpp/xmcpn 2.05-2.06 V). Cause: the doubler capacitors'
+   driven plates (s1b, s1) rise with vdd at power-up, so the caps never charge; ck2 sits near
+   vdd through calibration and the boost caps only reach ck2 - Vt; at the first track edge ck2
+   fell to ~0.1 vdd as ck2b jumped to ~2 vdd, and at the first hold ck2 met a half-charged top
+   plate. Fix: a ~20 fF MIM from ck2 and ck2b to vss (swing ~0.8 vdd), diode-connected nfet
+   clamps from vdd, and a small inverter driving each doubler cap with a fast fall and a slow
+   (poly-resistor) rise. The doubler and chargers now peak at 1.57 V (ff_hot). Runs: th_ready
+   at tt and ff_hot (gaybo.toml) and a power-up deck of the pair alone.
+8. **Clamps alone did not cure it** (mq2 2.48 V, mcpp 2.13 V at tt): a clamp cannot catch a
+   0.2 ns fall, and the charger's stress came from the half-charged top plate anyway. Run: the
+   pair's power-up deck at tt.
+9. **A doubled swing cut to ~0.6 vdd cost linearity at ss_cold**: switch_sfdr 73.1 dBc (83.9
+   before), the boost cap taking 5 periods to charge after calibration. Fix: ~0.8 vdd. Run:
+   switch_sfdr and the power-up deck at ss_cold.
+10. **Slow-edge drivers that failed first**: a plain 0.42/0.15 pull-up rose in 0.15 ns (the
+   floating plate leaves ~15 fF of load); a long 0.42/2 pfet coupled the s1b edge into its
+   output (ck2b 4.12 V); a 0.42/3 pfet used as a resistor overstressed itself (1.945 V at tt).
+   Fix: a short switch plus a 0.35 x 100 um res_high_po. Runs: the pair's power-up deck at
+   ff_hot and tt, th_ready at tt.
+11. **A longer body pull-down (mh, L 0.5) to cut the gate undershoot made it worse** (1.947 V at
+   ff_hot). Reverted. Run: the pair's power-up deck at ff_hot.
+
+## OTA, CMFB, trim DAC
+1. **vbp sat at 1.8 V.** Cause: the pin ibp and the net vbp were separate nets. Fix: joined
+   inside the OTA. Run: an operating-point deck of the OTA at tt.
+2. **A0 57 dB, GBW 40 MHz.** Cause: the lvt pair at L 0.5 had gm/Id ~ 9.5 and low ro; sinks and
+   cascodes were short. Fix: pair 220/1, sinks L 3, cascodes L 1.5. Run: ota_ac at tt.
+3. **Gain at +/-0.6 V output 54 dB at ss_hot.** Cause: standard-Vt PMOS cascodes needed vbpc ~
+   0.15 V at 1.7 V, putting the bias NMOS and cascodes in triode. Fix: lvt PMOS cascodes and
+   bias diode, wider cascodes. Run: ota_ac at ss_hot.
+4. **DAC bit ratio 1.6 instead of 2.** Cause: pfet_01v8 |Vth| drops ~40 mV from W 8 to W 2
+   (narrow-width effect) in width-scaled cells. Fix: identical unit cells as separate
+   instances (2^k units a bit). Run: trim_span at tt.
+5. **trim_span took 171 s.** Cause: a two-pass DC sweep at every code. Fix: an ideal servo
+   finds each code's null at one operating point (2.7 s). Run: trim_span at tt.
+6. **CM error 88 mV 2 us after power-up.** Cause: ~6 pF of sink gate on cmfb gave ~3 %
+   correction a cycle while the outputs were railed. Fix: half the sinks fixed at vbnr,
+   Cs = Cr = 0.15 pF. Run: ota_cmfb_tran at tt.
+7. **ota_ac printed no figures** ("no such variable"). Cause: vectors echoed from an earlier
+   plot. Fix: each figure echoed right after its own analysis. Run: ota_ac at tt.
+8. **th_noise missed its limit: 210 uV rms at tt, 85 C (limit 180).** Cause: the OTA's hold
+   noise (199 uV) was thermal, the four folding sinks ~78 uV each, the pair 47, the top sources
+   44, the NMOS cascodes 42: sinks at ~1.8x and top sources at ~0.8x the pair's gm. Fix, in
+   recorded attempts: (1) res_high_po degeneration, 1.2 kohm under each sink (the vbnr diode and
+   the vbpc mirror get ten such units in series, so the ratio holds): 198.7 -> 153.9 uV hold at
+   tt, ff_hot still 175.7 uV total; (2) a larger tail or a smaller pair alone: too little, and
+   the smaller pair cost 3 dB of A0; (3) the cascode branch cut from 110 to 70 uA: ff_hot 163.7
+   uV total, but GBW 56 MHz at ss_hot; (4) tail 26 units: GBW back to 67 / 62 MHz; (5) pair
+   110/0.5 or 150/0.7: rejected, A0; (6) shorter cascodes (73/1, 147/1): ff_hot 155.5 uV total,
+   kept. Runs: th_noise at every corner, ota_ac, trim_span, th_step, th_sfdr at tt.
+9. **Cascode in triode after degeneration.** Raising vbnc by the new 0.12 V drop put the NMOS
+   cascode in triode at vocm - 0.3 V on ss_hot (gain at +/-0.6 V 53.7 dB). Fix: the drop taken
+   from the sinks' own margin, vbnc unchanged, the cascode current cut (Vdsat 0.09 V). Run:
+   ota_ac at ss_hot.
+10. **Sinks at the edge.** Widening the vbnc diode to 1.5/3 lowered vbnc by ~90 mV, not 45;
+   the sinks sat at Vds ~ Vdsat and A0 fell to 62-65 dB. Fix: back to 1.2/3. Run: ota_ac at tt.
+11. **Trim span short after the tail grew.** span_mv 18.37 at ss_cold (limit 20): the span
+   follows Iunit/gm1 and gm1 rose ~13 %. Fix: DAC unit L 5.5 -> 4.85 (21.06 mV). Run: trim_span
+   at ss_cold.
+
+## Comparator, bias, clock generator
+1. **The comparator kept its last decision** (polarity_ok = 0 against +5 mV). Cause: a NAND SR
+   latch hung on the StrongARM's outputs loaded them unequally with the state it held. Fix:
+   equal inverters on both outputs, then a NOR SR latch (the plan said NAND). Run: cmp_decide
+   at tt, first version.
+2. **Comparator slow at low common mode**: 8.2 ns at 0.6 V (tt), no decision at ss_cold. Cause:
+   standard-Vt input pair too close to the CM. Fix: nfet_01v8_lvt pair (1.4 / 4.9 ns). Run:
+   cmp_decide with CM 0.6 V at tt and ss_cold.
+3. **ibn 9.62 uA at ss_cold.** Cause: a standard-Vt PMOS diode needed ~1.4 V and squeezed the
+   NMOS branch feeding it. Fix: lvt PMOS mirror (9.99 uA). Run: bias_startup at ss_cold.
+4. **s1 - p1e gap spread 0.40-0.89 ns over corners.** Cause: minimum inverters and unequal gate
+   paths doubled the delay at ss; the first RC left out driver resistance and poly capacitance.
+   Fix: p1e = NAND(ph1b, calb) and s1 = AOI21(d1r, ph1b, cal) behind one shared strong inverter,
+   so only the RC differs: 0.31-0.52 ns (ss_hot 24 ps over the 0.5 ns budget, still open).
+   Run: clkgen_edges at ss_cold and ff_hot.
+5. **bhold fell 6 ps after s1 rose at cal exit (ff_hot).** Cause: cal reached s1's gate one
+   inverter before calb reached bhold's. Fix: s1 fed from cal through two inverters (cald).
+   Run: clkgen_edges at ff_hot.
+
+## Measurements and benches
+1. **sfdr.tcl refused a clean record** ("does not match the spectrum"). Cause: the check's DFT
+   scaled the N/2 bin by 1/N; ngspice's fft scales it by 2/N like every other bin. Fix: 2/N for
+   every bin but DC. Run: th_sfdr at tt (gaybo.toml), first version.
+
+## Top cell (gaybo_th)
+1. **S3 and S4 over their Ron budgets at ss_cold.** hold_ron at ss_cold: S3 (n 20/0.15 + p
+   40/0.35 lvt) 415 ohm against 300, S4 (n 5 + p 10) 1.7 kohm against 1 kohm, both worst near
+   1.0-1.1 V where neither lvt device has much overdrive at 1.7 V and -40 C. Cause: sized from
+   tt mobility. Fix: S3 n 30 + p 60 (276 ohm), S4 n 10 + p 20 (836 ohm). Run: hold_ron at
+   ss_cold, before and after.
+2. **Two runs in one ngspice session gave a wrong fixed-code run.** th_offset ran its test = 1
+   run after the calibration run in the same session (alterparam, reset): offset_pre read
+   about -35 mV for every sample whose calibrated code had bit 5 set. Cause: d_cosim keeps the
+   Verilated FSM's state across reset, so an output that the new run's reset does not change
+   makes no event, and its dac_bridge output stays at 0 (trim5 read 0: code 0, not 32). Fix: one
+   ngspice session a run (bench/th_offset.sh and bench/th_ready_trim.sh run ngspice twice
+   with the same header and seed). Run: th_offset at tt, 16 samples, before and after
+   (offset_pre_mv 0.88-37.4 mV, then 0.11-4.1 mV, tracking the codes 28-35).
+3. **The noise deck's common-mode fixture had the wrong sign.** th_noise first read 55 uV of
+   hold noise. Cause: the fixture drove cmfb with vocm - CM, positive feedback (more cmfb sinks
+   more current and lowers the outputs), so the hold operating point was not the product's.
+   Fix: CM - vocm, and the deck now fails when the hold operating point's CM is more than
+   20 mV off vocm. Run: th_noise at tt (55 uV, then 199 uV of hold noise, ocm_err_mv -0.44).
+4. **A comparison read as a redirect.** th_ready stopped with "ambiguous output redirect".
+   Cause: `>` and `<` inside a .control `let` are ngspice's redirects. Fix: `gt`, `lt`.
+   Run: th_ready at tt.
