@@ -53,11 +53,19 @@ wrdata \$rec vd track hold
 .endc
 .end
 DECK
-# one ngspice session a run: d_cosim keeps the FSM's state across reset (see bench/th_offset.spice)
+# one ngspice session a run (d_cosim keeps the FSM's state across reset: see
+# bench/th_offset.spice); the two runs go side by side, one thread each
+pids=()
 for s in p n; do
   v=10m; [ $s = n ] && v=-10m
-  ngspice -b -D vos=$v -D rec=vos_$s.rec th_ready_trim.spice > run_$s.log 2>&1 \
-    || { tail -20 run_$s.log >&2; echo "th_ready_trim: ngspice failed (run $s)" >&2; exit 1; }
+  ngspice -b -D vos=$v -D rec=vos_$s.rec th_ready_trim.spice > run_$s.log 2>&1 &
+  pids+=($!)
+done
+for i in 0 1; do
+  s=p; [ $i = 1 ] && s=n
+  wait "${pids[$i]}" || { tail -20 run_$s.log >&2; echo "th_ready_trim: ngspice failed (run $s)" >&2; exit 1; }
+done
+for s in p n; do
   if grep -qE '^(Error|ERROR)|[^a-z]error:' run_$s.log; then grep -iE 'error' run_$s.log | head >&2; exit 1; fi
   r=$(sed -n "s/^ready_min = //p" run_$s.log)
   c=$(sed -n "s/^code_end = //p" run_$s.log)

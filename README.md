@@ -32,8 +32,11 @@ switches and the FSM's bridges), `rtl/` the FSM, its d_cosim wrapper and its RTL
 
 Figures from `signoff sim signoff/gaybo.toml BENCH --corner C` on 2026-12-24, one run a bench
 and corner, with the netlists of this commit: every analog block as transistors (schematic: the
-switch pair is not drawn yet), the FSM in d_cosim. `make test` (CI) repeats every one of them
-through `signoff run`; its verdict is the sign-off, not this table.
+switch pair is not drawn yet), the FSM in d_cosim. `make test` (CI) repeats every bench that a
+row uses through `signoff run` (a clean-clone run gave the same figures to the digit); its verdict
+is the sign-off, not this table. The block benches (ota_ac, ota_cmfb_tran, ota_noise,
+cmp_decide, bias_startup, clkgen_edges, hold_ron) feed the datasheet and run through `signoff
+sim` only: no row uses them.
 
 | row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +69,9 @@ Whole-circuit transient on one thread, measured from the runs above: th_sfdr (re
 th_offset (reltol 1e-4, 1 ns step) about 91 s for its two runs (9 us), 10 s per us. The plan's
 bound is 20 s per us: th_sfdr is 7 % over it, at a cost of 4 runs; th_offset, which is 64
 samples of two runs, is within it. All whole-circuit benches at all corners, th_offset's 64
-samples included, took 25 minutes of wall time on 8 cores when started together. CI_TIME
+samples included, took 25 minutes of wall time on 8 cores when started together.
+A clean-clone `.ci/run` took 19 minutes of wall time on 8 cores (18.7 of them in signoff's spec
+check); th_ready_trim's two runs now go side by side, which shortens its part.
 
 ## Use
 

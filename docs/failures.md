@@ -137,3 +137,12 @@ was made, and are named by bench). Newest blocks first within each section.
 4. **A comparison read as a redirect.** th_ready stopped with "ambiguous output redirect".
    Cause: `>` and `<` inside a .control `let` are ngspice's redirects. Fix: `gt`, `lt`.
    Run: th_ready at tt.
+5. **th_settle missed at ss_hot: 1.405 mV** (limit 1.0), the only corner. The held value
+   settled within 30 ns, then fell by 1.4 mV with an ~80 ns tail to 2.4 mV short of the input.
+   Cause: with vocm = vdd/2 (0.85 V at 1.7 V) the output's low side (0.55 V) left the NMOS
+   stack of sink, degeneration and cascode too little headroom at ss_hot, so the gain there
+   collapsed as the common mode settled. Fix: vocm = 20/36 vdd (two divider units moved from
+   the top string to the middle of gaybo_bias's divider): 0.217 mV at ss_hot, every other
+   corner <= 0.023 mV; th_sfdr at ss_hot unchanged (70.1 dBc, set by the OTA's gain
+   curve). Run: th_step at ss_hot before and after, then every whole-circuit bench again at
+   every corner.

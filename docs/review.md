@@ -5,7 +5,7 @@ sections Serious and Moderate) and each case of the second review of the plan (i
 "Cases from a second review of the plan"), with the run that shows it handled and its result
 so far. Runs are `signoff sim signoff/gaybo.toml BENCH --corner C` on the schematic (the
 switch pair is not drawn yet), made on 2026-12-24 with the netlists of this commit; the CI
-run of `make test` repeats all of them.
+run of `make test` repeats those that rows use (all but hold_ron and the block benches).
 
 ## The plan's review
 
