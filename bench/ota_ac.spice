@@ -5,8 +5,8 @@
 * on cmfb (the SC CMFB has no DC solution) and a DC servo (1 GH choke) holding v(outp,outn) at vt.
 vdd vdd 0 {vdd}
 vocm vocm 0 {20/36*vdd}
-ibp ibp 0 10u
-ibn vdd ibn 10u
+ibp vbp 0 10u
+ibn vdd vbnr 10u
 vcmi cmi 0 0.5
 vac ac 0 dc 0 ac 1
 vt vt 0 0
@@ -16,7 +16,7 @@ lsv s0 s1 1e9
 rsv s1 0 1
 bip inp 0 v = v(cmi) + 0.5*v(s1) + 0.5*v(ac)
 bin inn 0 v = v(cmi) - 0.5*v(s1) - 0.5*v(ac)
-x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr ibp ibn gaybo_ota
+x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr gaybo_ota
 clp outp 0 2.3p
 cln outn 0 2.3p
 csp outp tp 2p

@@ -8,8 +8,8 @@
 * each hold), after 3 us.
 vdd vdd 0 pwl(0 0 100n {vdd})
 vocm vocm 0 pwl(0 0 100n {20/36*vdd})
-ibp ibp 0 pwl(0 0 100n 10u)
-ibn vdd ibn pwl(0 0 100n 10u)
+ibp vbp 0 pwl(0 0 100n 10u)
+ibn vdd vbnr pwl(0 0 100n 10u)
 vcmi cmi 0 0.5
 * clocks at the rail, and their complements
 bc1 c1 0 v = v(vdd)*v(p1)
@@ -23,7 +23,7 @@ vp2 p2 0 pulse(0 1 48.8n 0.2n 0.2n 49n 100n)
 vsig sg 0 pwl(0 0 3u 0 3.0001u 0.3 3.1u 0.3 3.1001u -0.3 3.2u -0.3)
 bvp vip 0 v = 0.9 + v(sg)
 bvn vin 0 v = 0.9 - v(sg)
-x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr ibp ibn gaybo_ota
+x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr gaybo_ota
 x2 vdd 0 outp outn vocm vbnr cmfb c1 c1b c2 c2b gaybo_cmfb
 * DAC at code 32, cal = 0 (its common-mode current is part of the product's sink load)
 x3 vdd 0 fp fn vbp 0 vdd 0 0 0 0 0 gaybo_trimdac

@@ -6,11 +6,11 @@
 * reset of every period, to first order).
 vdd vdd 0 {vdd}
 vocm vocm 0 {20/36*vdd}
-ibp ibp 0 10u
-ibn vdd ibn 10u
+ibp vbp 0 10u
+ibn vdd vbnr 10u
 vcmi cmi 0 dc 0.5 ac 1
 bcm cmfb 0 v = v(vbnr) + 20*((v(outp)+v(outn))/2 - v(vocm))
-x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr ibp ibn gaybo_ota
+x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr gaybo_ota
 csp inp outp 2p
 csn inn outn 2p
 rbp inp cmi 1g noisy=0

@@ -10,14 +10,14 @@
 * each operating point, so a failed one leaves the sentinel, and then no figure is printed.
 vdd vdd 0 {vdd}
 vocm vocm 0 {20/36*vdd}
-ibp ibp 0 10u
-ibn vdd ibn 10u
+ibp vbp 0 10u
+ibn vdd vbnr 10u
 vcmi cmi 0 0.5
 bid id 0 v = 1000*v(vod)
 bip inp 0 v = v(cmi) + 0.5*v(id)
 bin inn 0 v = v(cmi) - 0.5*v(id)
 bcm cmfb 0 v = v(vbnr) + 20*((v(outp)+v(outn))/2 - v(vocm))
-x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr ibp ibn gaybo_ota
+x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr gaybo_ota
 * code bits: rail levels from 0/1 control sources (alter cannot read {vdd} in .control)
 vc5 c5 0 0
 vc4 c4 0 0

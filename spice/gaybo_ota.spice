@@ -13,10 +13,10 @@
 *   cmfb  in      gate of the NMOS folding sinks (from gaybo_cmfb); ~vbnr at balance
 *   fp    io      folding node of outp (drain of the inp device); current into fp raises outp
 *   fn    io      folding node of outn (drain of the inn device)
-*   vbp   out     gate of the PMOS tail and top sources; the trim DAC's unit cells mirror it
-*   vbnr  out     nominal gate of the NMOS sinks (the CMFB's reference level)
-*   ibp   in      bias block sinks 10 uA from this pin (PMOS diode here)
-*   ibn   in      bias block sources 10 uA into this pin (NMOS diode here)
+*   ibp   io      bias block sinks 10 uA from this pin (PMOS diode here); its voltage (vbp at
+*                 the top) is the gate of the PMOS tail and top sources, mirrored by the DAC
+*   ibn   io      bias block sources 10 uA into this pin (NMOS diode here); its voltage (vbnr
+*                 at the top) is the sinks' nominal gate, the CMFB's reference level
 * Budget (every corner): A0 >= 70 dB, >= 60 dB at +/-0.6 V diff; GBW >= 60 MHz into 2.5 pF;
 * slew >= 40 V/us; PM >= 60 deg; output vocm +/- 0.35 V at 1.7 V; <= 0.5 mA; hold noise
 * <= 150 uV at 85 C (th_noise: whole circuit <= 165 uV with 64..73 uV of sampled kT/C).
@@ -35,12 +35,12 @@
 * ~110..150 V/us and th_step settles to 0.007 mV at 40 ns.
 * A0 = gm1 * (Rup || Rdown): Rdown = (gm/gds of the NMOS cascode) x (degenerated sink ro || ro
 * pair); 71..72 dB over the corners.
-.subckt gaybo_ota vdd vss inp inn outp outn cmfb fp fn vbp vbnr ibp ibn
+.subckt gaybo_ota vdd vss inp inn outp outn cmfb fp fn ibp ibn
 
-* --- bias: PMOS diode at ibp sets vbp (10 uA at the same L and density as tail and sources)
+* --- bias: PMOS diode at ibp sets its voltage (vbp at the top) (10 uA at the same L and density as tail and sources)
 xmpb  ibp  ibp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * W/L 8/1: unit 10 uA, Vov ~0.2 V; tail x26, top sources x7 share L and density
-* --- bias: NMOS diode at ibn sets vbnr (10 uA at the sinks' density: a sink 88 = 10 x 8.8)
+* --- bias: NMOS diode at ibn sets its voltage (vbnr at the top) (10 uA at the sinks' density: a sink 88 = 10 x 8.8)
 xmnb  ibn  ibn  snb  vss  sky130_fd_pr__nfet_01v8 w=8.8 l=3 ad=2.55 as=2.55 pd=18.18 ps=18.18
 * source degeneration as the sinks': 10 units in series (a sink device is 10 x this diode's W
 * and carries 10 x 10 uA through one unit), so 10 uA drops the sinks' ~0.12 V here too, and
@@ -55,11 +55,8 @@ xrnb7 rnb6 rnb7 vss sky130_fd_pr__res_high_po w=1.41 l=4 mult=1
 xrnb8 rnb7 rnb8 vss sky130_fd_pr__res_high_po w=1.41 l=4 mult=1
 xrnb9 rnb8 rnb9 vss sky130_fd_pr__res_high_po w=1.41 l=4 mult=1
 xrnb10 rnb9 vss vss sky130_fd_pr__res_high_po w=1.41 l=4 mult=1
-* pins and bias nets are one net each: ibp = vbp, ibn = vbnr (0 V links, no device)
-vlp ibp vbp 0
-vln ibn vbnr 0
 * --- wide-swing NMOS cascode bias: 10 uA mirrored from vbp into a weak diode
-xmpb2 vbnc vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpb2 vbnc ibp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnbc vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=3 ad=0.35 as=0.35 pd=2.98 ps=2.98
 * W/L 1.2/3: 1/26 of the cascodes' density (73/1 per 70 uA) -> vbnc = Vgs(casc) + ~0.3 V:
 * the folding nodes sit at 0.32 V (tt), 0.28 V (ss_cold), i.e. the sinks' 0.12 V drop plus
@@ -68,7 +65,7 @@ xmnbc vbnc vbnc vss  vss  sky130_fd_pr__nfet_01v8 w=1.2 l=3 ad=0.35 as=0.35 pd=2
 * vocm - 0.3 V, 1.7 V, ss_hot (a_p06 58 dB); with 70 uA its Vdsat is 0.09 V and it keeps
 * ~0.05 V there (a_p06 63 dB)
 * --- wide-swing PMOS cascode bias: 10 uA mirrored from vbnr out of a weak PMOS diode
-xmnb2 vbpc vbnr snb2 vss  sky130_fd_pr__nfet_01v8 w=8.8 l=3 ad=2.55 as=2.55 pd=18.18 ps=18.18
+xmnb2 vbpc ibn snb2 vss  sky130_fd_pr__nfet_01v8 w=8.8 l=3 ad=2.55 as=2.55 pd=18.18 ps=18.18
 * degenerated as the ibn diode (10 units in series), so it mirrors 10 uA
 xrnc1 snb2 rnc1 vss sky130_fd_pr__res_high_po w=1.41 l=4 mult=1
 xrnc2 rnc1 rnc2 vss sky130_fd_pr__res_high_po w=1.41 l=4 mult=1
@@ -86,7 +83,7 @@ xmpbc vbpc vbpc vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.41 as=0.41 
 * (Vsd 0.31 V at tt, 0.26 V at ss_cold, over a Vdsat of 0.17 / 0.15 V)
 
 * --- input pair: pfet_01v8_lvt, 220 um^2 each (>= 20 for flicker), bulk to the common source (no body effect)
-xmtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=208 l=1 ad=60.3 as=60.3 pd=416.6 ps=416.6
+xmtail tail ibp vdd vdd sky130_fd_pr__pfet_01v8 w=208 l=1 ad=60.3 as=60.3 pd=416.6 ps=416.6
 * W/L 208/1: 26 x the ibp diode -> 260 uA (238 uA at tt); more of the current in the pair
 * raises GBW at the hot corners (62..64 MHz); Vsd ~0.45 V left at 1.7 V, ss_cold
 xm1p  fp  inp tail tail sky130_fd_pr__pfet_01v8_lvt w=220 l=1 ad=63.8 as=63.8 pd=440.6 ps=440.6
@@ -100,9 +97,9 @@ xm1n  fn  inn tail tail sky130_fd_pr__pfet_01v8_lvt w=220 l=1 ad=63.8 as=63.8 pd
 * halves the gate load on cmfb (~3 pF, so the SC CMFB pulls a railed start-up back in < 2 us)
 * and keeps the outputs off the rail whatever cmfb starts at.
 xmsap fp  cmfb sap vss sky130_fd_pr__nfet_01v8 w=88 l=3 ad=25.5 as=25.5 pd=176.6 ps=176.6
-xmsbp fp  vbnr sbp vss sky130_fd_pr__nfet_01v8 w=88 l=3 ad=25.5 as=25.5 pd=176.6 ps=176.6
+xmsbp fp  ibn sbp vss sky130_fd_pr__nfet_01v8 w=88 l=3 ad=25.5 as=25.5 pd=176.6 ps=176.6
 xmsan fn  cmfb san vss sky130_fd_pr__nfet_01v8 w=88 l=3 ad=25.5 as=25.5 pd=176.6 ps=176.6
-xmsbn fn  vbnr sbn vss sky130_fd_pr__nfet_01v8 w=88 l=3 ad=25.5 as=25.5 pd=176.6 ps=176.6
+xmsbn fn  ibn sbn vss sky130_fd_pr__nfet_01v8 w=88 l=3 ad=25.5 as=25.5 pd=176.6 ps=176.6
 * source degeneration, res_high_po W/L 1.41/4 (1.2 kohm at tt, 1.07..1.32 k over the corners:
 * 0.12 V at 100 uA): undegenerated, the sinks set the hold noise (4 x 78 uV of 199 uV; NMOS
 * channel noise ~2.5x the pair's per device at 2 x its gm). With gm*R ~1.35 (gm 1.12 mS) a
@@ -129,8 +126,8 @@ xmpcn outn vbpc xn vdd sky130_fd_pr__pfet_01v8_lvt w=147 l=1 ad=42.6 as=42.6 pd=
 * sits ~0.85 V, clear of the NMOS that sinks its bias; L 1 (gm/gds ~65) for less capacitance
 * at xp, through which its noise reaches the output
 * --- PMOS top sources
-xmspp xp  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.2 as=16.2 pd=112.6 ps=112.6
-xmspn xn  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.2 as=16.2 pd=112.6 ps=112.6
+xmspp xp  ibp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.2 as=16.2 pd=112.6 ps=112.6
+xmspn xn  ibp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=1 ad=16.2 as=16.2 pd=112.6 ps=112.6
 * W/L 56/1: 7 x the ibp diode -> 70 uA each (63 uA at tt): the cascode branch carries only
 * what slewing and the cascodes' gm need, so the top sources' and sinks' noise shrinks
 * beside the pair's

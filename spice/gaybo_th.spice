@@ -36,11 +36,11 @@ xfsm vdd ph1 rst_n test cmp ota_rst cmp_en cal ready trim5 trim4 trim3 trim2 tri
 .subckt gaybo_th_core vdd vss vinp vinn outp outn ph1 ph2 ibias cal ota_rst cmp_en cmp
 + trim5 trim4 trim3 trim2 trim1 trim0
 *---- blocks
-xbias vdd vss ibias vcmi vocm ibp ibn gaybo_bias
+xbias vdd vss ibias vcmi vocm vbp vbnr gaybo_bias
 xclk vdd vss ph1 ph2 cal ota_rst cmp_en s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk
 + gaybo_clkgen
 xsw vdd vss vinp vinn bp bn s1 s1b bhold gaybo_switch_pair
-xota vdd vss tp tn outp outn cmfb fp fn vbp vbnr ibp ibn gaybo_ota
+xota vdd vss tp tn outp outn cmfb fp fn vbp vbnr gaybo_ota
 xcmfb vdd vss outp outn vocm vbnr cmfb c1 c1b c2 c2b gaybo_cmfb
 xdac vdd vss fp fn vbp cal trim5 trim4 trim3 trim2 trim1 trim0 gaybo_trimdac
 xcmp vdd vss outp outn cmpclk cmp gaybo_comparator
