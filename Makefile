@@ -44,9 +44,9 @@ meas-tests:
 # the whole sign-off; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN: every failure is pending)
 signoff: $(COSIM) build/vgs_devices.spice
 	mkdir -p build
-	signoff run signoff/gaybo.toml 2>&1 | tee build/signoff.log
-	@echo "---- signoff/pending (rows not met or not built yet)"; cat signoff/pending
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	rc=0; signoff run signoff/gaybo.toml 2>&1 | tee build/signoff.log || rc=$$?; \
+	echo "---- signoff/pending (rows not met or not built yet)"; cat signoff/pending; \
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && [ $$rc -eq 0 ]
 
 test: meas-tests signoff
 

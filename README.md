@@ -70,8 +70,9 @@ th_offset (reltol 1e-4, 1 ns step) about 91 s for its two runs (9 us), 10 s per 
 bound is 20 s per us: th_sfdr is 7 % over it, at a cost of 4 runs; th_offset, which is 64
 samples of two runs, is within it. All whole-circuit benches at all corners, th_offset's 64
 samples included, took 25 minutes of wall time on 8 cores when started together.
-A clean-clone `.ci/run` took 19 minutes of wall time on 8 cores (18.7 of them in signoff's spec
-check); th_ready_trim's two runs now go side by side, which shortens its part.
+A clean-clone `.ci/run` (make test) took 18 minutes of wall time on 8 cores, 17.9 of them in
+signoff's spec check (2026-12-24, the run before the last fix to the Makefile's verdict check,
+which read the verdict line too strictly; the figures were those of the table).
 
 ## Use
 
