@@ -70,9 +70,9 @@ th_offset (reltol 1e-4, 1 ns step) about 91 s for its two runs (9 us), 10 s per 
 bound is 20 s per us: th_sfdr is 7 % over it, at a cost of 4 runs; th_offset, which is 64
 samples of two runs, is within it. All whole-circuit benches at all corners, th_offset's 64
 samples included, took 25 minutes of wall time on 8 cores when started together.
-A clean-clone `.ci/run` (make test) took 18 minutes of wall time on 8 cores, 17.9 of them in
-signoff's spec check (2026-12-24, the run before the last fix to the Makefile's verdict check,
-which read the verdict line too strictly; the figures were those of the table).
+A clean-clone `.ci/run` of commit 77fbef3 (2026-12-24, 8 cores, empty HOME, with a copy of shared/
+beside it) took 18.6 minutes of wall time, 1115 s of it in `make test`, and ended on SIGNOFF OPEN;
+its figures were those of the table to the digit.
 
 ## Use
 
