@@ -31,12 +31,12 @@ $(PY):
 	python3 -m venv $(VENV)
 	$(PY) -m pip install -q matplotlib numpy
 
-# the main job: th_sfdr at tt through signoff, its SFDR, and docs/plots/th_sfdr_tt.png
+# the main job: th_sfdr at tt through signoff, its SFDR, and doc/plots/th_sfdr_tt.png
 main: $(COSIM) $(PY)
 	signoff sim signoff/gaybo.toml th_sfdr --corner tt | tee build/th_sfdr_tt.log
 	sfdr=$$(sed -n 's/^th_sfdr tt:.*sfdr_db=\([-0-9.]*\).*/\1/p' build/th_sfdr_tt.log); test -n "$$sfdr"; \
-	$(PY) docs/plot_spectrum.py build/signoff/gaybo.sim.th_sfdr/spec/th_sfdr/tt/th_sfdr \
-	  "th_sfdr at tt (make): whole circuit, 4.84375 MHz full scale, SFDR $$sfdr dBc" docs/plots/th_sfdr_tt.png
+	$(PY) doc/plot_spectrum.py build/signoff/gaybo.sim.th_sfdr/spec/th_sfdr/tt/th_sfdr \
+	  "th_sfdr at tt (make): whole circuit, 4.84375 MHz full scale, SFDR $$sfdr dBc" doc/plots/th_sfdr_tt.png
 
 meas-tests:
 	tclsh meas/tests/run.tcl

@@ -42,7 +42,7 @@ xm10 xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * --- output: op, on buffered by equal inverters, then a NOR SR latch holding cmp.
 * The inverters give op and on a load that does not depend on the held state: a NAND latch
 * hung directly on op/on loaded them unequally by state (stacked-device gate charge) and
-* held its last decision against 5 mV (docs/failures.md).
+* held its last decision against 5 mV (doc/failures.md).
 * Inverters n 0.42 / p 0.84 (min, ~1.5 fF each side): onb rises when on falls
 xm11 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm12 onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

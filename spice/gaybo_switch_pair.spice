@@ -155,7 +155,7 @@ xm10n dn s1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.44 pd=0.58 
 
 *---------------------------------------------------------------- models ----
 * p-well/DNW junction of one isolated well. The kit's sky130_fd_pr__model__parasitic__diode_pw2dn
-* broke current conservation and the time step here (docs/failures.md); this card carries its
+* broke current conservation and the time step here (doc/failures.md); this card carries its
 * numbers for the well above: cjo = cj*A + cjsw*P = 3.824e-4*70e-12 + 3.743e-10*34e-6,
 * m ~ its area grading 0.34, vj = pb 0.588; leakage js*A ~ 1e-18 A
 .model dpw2dn d (level=1 is=1e-18 n=1.08 cjo=39.5f m=0.34 vj=0.588 tt=0)

@@ -26,7 +26,7 @@ whole-circuit transient through ngspice's d_cosim with Verilator.
 Files: `spice/` one block a file (`gaybo_th.spice` is the top, wiring only, with the hold-stage
 switches and the FSM's bridges), `rtl/` the FSM, its d_cosim wrapper and its RTL bench,
 `bench/` the decks and command benches, `meas/` the Tcl measurements and their tests,
-`signoff/` the sign-off configuration, `docs/` the datasheet, failures and review table.
+`signoff/` the sign-off configuration, `doc/` the datasheet, failures and review table.
 
 ## Results
 
@@ -59,8 +59,8 @@ sim` only: no row uses them.
 | model_sfdr | model SFDR at tt (stretch) | >= 70 dBc | | | | | pending: the model is not built yet |
 
 The open items, each with its reason, are in `signoff/pending`, which `make test` prints.
-Design failures met on the way are in `docs/failures.md`; the review findings and the runs that
-answer them are in `docs/review.md`; the datasheet is `docs/datasheet.md`.
+Design failures met on the way are in `doc/failures.md`; the review findings and the runs that
+answer them are in `doc/review.md`; the datasheet is `doc/datasheet.md`.
 
 ### Simulation time (design review, finding 6)
 
@@ -79,7 +79,7 @@ its figures were those of the table to the digit.
 On a fresh machine of this kind (Debian, with ngspice 45, Verilator, Tcl and the SKY130 kit in
 `$PDK_ROOT`), two commands do all the set-up:
 
-    make         # the main job: the whole circuit at tt (th_sfdr), its SFDR, docs/plots/th_sfdr_tt.png
+    make         # the main job: the whole circuit at tt (th_sfdr), its SFDR, doc/plots/th_sfdr_tt.png
     make test    # the measurement tests, then `signoff run signoff/gaybo.toml`; prints signoff/pending
 
 `make` builds the FSM's d_cosim library into `build/cosim` (Verilator through `ngspice vlnggen`)
