@@ -1,55 +1,39 @@
-* gaybo_comparator: StrongARM latched comparator, NMOS input, buffered SR latch (NOR) holding cmp.
-* Fires once per trial in the 8th cycle's ph2 during calibration; idle (clk = 0) otherwise.
-* Ports, in order:
-*   vdd  supply  1.7-1.9 V
-*   vss  ground
-*   inp  in      OTA output +, 0.2..1.6 V, CM ~0.9 V (calibration: near vocm)
-*   inn  in      OTA output -, as inp
-*   clk  in      rail clock: 1 = evaluate, 0 = precharge (cmpclk = ph2 AND cmp_en)
-*   cmp  out     rail level, 1 when inp > inn; held by the SR latch through precharge
-* Budget: resolves 5 mV in < 5 ns at every corner; zero static current with clk = 0
-* (only leakage); kickback small; input load < 50 fF per side.
-* Offset: sigma ~5 mV (Avt ~5 mV.um over 4 x 0.3 um^2); it counts / 250 at the OTA input
-* (architecture, offset budget), so the pair is sized for low load and kickback, not offset.
 .subckt gaybo_comparator vdd vss inp inn clk cmp
 
-* --- tail switch
-* W/L 4/0.15: ~150 uA peak at vdd 1.7 V; short L for a fast start of the evaluation
+* TAIL
+* 4/0.15: ~150 uA peak at 1.7 V
 xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- input pair (drains xp, xn)
-* lvt W/L 4/0.3 each: Cgg ~10 fF per side (< 50 fF); L 0.3 for matching and less gate-drain
-* kick. lvt: with standard-Vt the pair decided in 8 ns at CM 0.6 V (tt) and not at all at
-* ss_cold; lvt decides in 1.4 ns (tt) and 4.9 ns (ss_cold) there, 0.6 ns at CM >= 0.8 V.
+* INPUT PAIR
+* lvt 4/0.3: ~10 fF a side, decides at CM 0.6 V at ss_cold
+* Its offset (sigma ~5 mV) is divided by the OTA's ~250 of open-loop integration gain.
 xm1 xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- cross-coupled latch: inp > inn discharges xp, then on, faster: on falls, op stays high
-* NMOS W/L 2/0.15: regeneration gm ~0.3 mS into ~15 fF per node, tau ~50 ps
+* LATCH
+* nfet 2/0.15: tau ~50 ps into ~15 fF
 xm3 on op xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 op on xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS W/L 2/0.15: restores the winning side to vdd, no static current once latched
+* pfet 2/0.15: restores the high side
 xm5 on op vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 op on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- precharge (clk = 0): op, on, xp, xn to vdd, so no path to vss and no current
-* W/L 1/0.15: recharges ~15 fF in < 0.3 ns; small, so little load on the latch nodes
+* PRECHARGE
+* 1/0.15: ~15 fF in < 0.3 ns
 xm7 on clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm8 op clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm9 xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm10 xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* --- output: op, on buffered by equal inverters, then a NOR SR latch holding cmp.
-* The inverters give op and on a load that does not depend on the held state: a NAND latch
-* hung directly on op/on loaded them unequally by state (stacked-device gate charge) and
-* held its last decision against 5 mV (doc/failures.md).
-* Inverters n 0.42 / p 0.84 (min, ~1.5 fF each side): onb rises when on falls
+* OUTPUT BUFFERS
+* Equal inverters give op and on a load that does not depend on the latch's state.
+* minimum inverters
 xm11 onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm12 onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm13 opb op vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm14 opb op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* NOR SR latch: onb (set) -> cmp = 1; opb (reset) -> cmp = 0; both 0 in precharge: holds.
-* n 0.42, p 1.68 (two in series): minimum NOR2, drives the FSM's input bridge only
+* SR LATCH
+* minimum NOR2 pair, holds cmp through precharge
 * cmp = NOR(opb, cmpb)
 xm15 cmp opb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm16 cmp cmpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -60,4 +44,14 @@ xm19 cmpb onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xm20 cmpb cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm21 ps2 onb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 as=0.48 pd=3.94 ps=3.94
 xm22 cmpb cmp ps2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48 as=0.48 pd=3.94 ps=3.94
+
+* WIRE LOADS
+* inputs from the OTA outputs: ~50 um
+cwinp inp vss 5f
+cwinn inn vss 5f
+* latch nodes: ~15 um
+cwop op vss 1.5f
+cwon on vss 1.5f
+* clock: ~40 um
+cwclk clk vss 4f
 .ends gaybo_comparator

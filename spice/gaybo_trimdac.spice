@@ -1,32 +1,7 @@
-* gaybo_trimdac: 6-bit binary-weighted PMOS current trim DAC on the OTA's folding nodes.
-* Each cell steers its current to fp (bit = 1) or fn (bit = 0), so the sum into the two nodes
-* is constant and the output common mode is unmoved; a fixed unit into fn makes code 32 exactly
-* zero; one more unit into fn while cal = 1 (half an LSB) centres the search's residual.
-*   differential current I(fp) - I(fn) = (2*(code - 32) - cal) * Iunit
-* Sign: current into fp raises v(outp) - v(outn) of the open-loop OTA, so a higher code
-* raises it and the cal unit lowers it.
-* Ports, in order:
-*   vdd      supply  1.7 .. 1.9 V
-*   vss      supply  0 V
-*   fp       out     OTA folding node of outp (~0.33 V)
-*   fn       out     OTA folding node of outn (~0.33 V)
-*   vbp      in      gate of the OTA's tail/top sources (its 10 uA diode: W/L 8/1 at vdd)
-*   cal      in      rail logic: 1 = calibrating, adds the half-LSB unit to fn (0: dumped to vss)
-*   t5 .. t0 in      rail logic, offset-binary code, t5 the MSB
-* Budget (every corner): span +/-21..26 mV input-referred (limit 20, smaller side),
-* DNL <= 0.25 LSB, monotonic, <= 40 uA.
-* Sizing: span = 64 * Iunit / gm1 with gm1 ~1.36 mS at tt -> Iunit ~0.52 uA for ~24.6 mV.
-* Iunit tracks the OTA's tail current (same gate, same supply), so the span follows
-* Itail/gm1 = 1/(gm/Id) of the input pair over the corners. 65 units ~34 uA in all.
-* Cells: one unit W/L 2/4.85 (~1/19 of the 8/1 diode's W/L -> ~0.52 uA at the diode's Vov;
-* L 4.85, not 5.5, since the OTA's tail went from 22 to 26 diode units and gm1 rose with it:
-* span 21.1 mV at ss_cold, 27.6 mV at ff_hot, trim_span),
-* bit k made of 2^k identical units so the binary ratios hold by construction.
-* Steering: PMOS lvt pairs working as cascodes (gates at 0 or vdd; the "on" device's source
-* sits ~0.6 V above the ~0.3 V folding node, leaving > 0.7 V to the cell).
 .subckt gaybo_trimdac vdd vss fp fn vbp cal t5 t4 t3 t2 t1 t0
+* I(fp) - I(fn) = (2*(code - 32) - cal) * Iunit; current into fp raises outp - outn
 
-* --- complements (minimum inverters, no static current)
+* COMPLEMENTS
 xi5n t5b t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi5p t5b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xi4n t4b t4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -42,9 +17,10 @@ xi0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xicn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* --- current cells: identical units W/L 2/4.85 at gate vbp, bit k = 2^k separate units
-* (pfet_01v8's |Vth| falls ~40 mV from W 8 to W 2: width-scaled cells gave a step ratio of 1.6,
-* not 2; separate units also give each unit its own mismatch draw)
+* CURRENT CELLS
+* unit 2/4.85 on the tail's gate: ~0.52 uA, span 64 Iunit/gm1 ~ 24.6 mV, follows the pair's gm/Id
+* Bit k is 2^k separate units: pfet_01v8's |Vth| falls ~40 mV from W 8 to W 2, so
+* width-scaled cells step by 1.6, not 2.
 * bit 5: 32 unit(s) into d5
 xc5_0 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc5_1 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -114,14 +90,13 @@ xc1_0 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 
 xc1_1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 0: 1 unit(s) into d0
 xc0_0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fixed unit: always into fn, so code 32 gives 32 units each side
+* fixed unit into fn: code 32 is zero
 xcf fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cal unit: into fn while cal = 1, else to vss
+* half-LSB unit into fn while cal, else to vss
 xcc dc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- steering pairs: to fp when tk = 1 (gate tkb low), to fn when tk = 0
-* lvt W/L 8/0.35 for bit 5 (16 uA), 4/0.35 bit 4, 2/0.35 bit 3, 1/0.35 below: Vsg ~0.6 V, so
-* the cell keeps >= 0.6 V at 1.7 V (standard-Vt switches need ~1.3 V and crush the cells)
+* STEERING
+* lvt, W with the bit's current: Vsg ~0.6 V leaves the cell >= 0.6 V at 1.7 V
 xs5p fp t5b d5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs5n fn t5  d5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xs4p fp t4b d4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -136,4 +111,26 @@ xs0p fp t0b d0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 xs0n fn t0  d0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xscn fn  calb dc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xscd vss cal  dc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+* folding-node runs to the OTA: ~100 um
+cwfp fp vss 10f
+cwfn fn vss 10f
+* cell drains: ~60 um for bit 5, ~30 um bit 4, ~15 um below
+cwd5 d5 vss 6f
+cwd4 d4 vss 3f
+cwd3 d3 vss 1.5f
+cwd2 d2 vss 1.5f
+cwd1 d1 vss 1.5f
+cwd0 d0 vss 1.5f
+* gate line across 66 units: ~150 um
+cwvbp vbp vss 15f
+* code lines from the logic: ~100 um
+cwt5 t5 vss 10f
+cwt4 t4 vss 10f
+cwt3 t3 vss 10f
+cwt2 t2 vss 10f
+cwt1 t1 vss 10f
+cwt0 t0 vss 10f
+cwcal cal vss 10f
 .ends gaybo_trimdac
