@@ -1,11 +1,7 @@
-# gaybo_meas.tcl: GAYBO's measurement procedures, read by meas/sfdr.tcl, meas/offset.tcl,
-# meas/pick.tcl and meas/tests. Every proc raises an error (never returns a stand-in value)
-# on a missing, short, non-finite, misphased or garbled record.
-#
-# Record files are written by a deck's .control with ngspice's `linearize` (the samples at the
-# read instants) and `wrdata`: each line holds (time value) pairs, one pair per vector.
-#   NAME.rec   vectors: held value, track clock / vdd, hold clock / vdd
-#   NAME.spec  vector:  mag(fft(held value)) from ngspice's `fft` with specwindow=none
+# RECORD FILES
+# A deck writes them with ngspice's linearize and wrdata, one (time value) pair a vector:
+#   NAME.rec   held value, track clock / vdd, hold clock / vdd
+#   NAME.spec  mag(fft(held value)), specwindow=none
 
 namespace eval gaybo {
     variable period 100e-9          ;# one sample per 10 MHz period
@@ -78,16 +74,19 @@ proc gaybo::read_record {file nrow} {
     return $vals
 }
 
-# Spectrum as ngspice's fft gives it for a 64-point record: 33 bins, 0 to N/2.
+# Spectrum of a 64-point record, 33 bins from 0 to N/2, each the amplitude of its tone.
+# ngspice's fft scales bin N/2 by 2/N like the others, so a real tone at fs/2 reads twice its
+# amplitude there: that bin is halved.
 proc gaybo::read_spectrum {file} {
     variable nsamp
     lassign [read_wrdata $file 1 [expr {$nsamp / 2 + 1}]] times rows
     set mags {}
     foreach row $rows { lappend mags [lindex $row 0] }
+    lset mags end [expr {[lindex $mags end] / 2.0}]
     return $mags
 }
 
-# |DFT| of a record, scaled as ngspice scales its fft (2/N per bin, N/2 included; 1/N at DC).
+# |DFT| of a record as tone amplitudes: 2/N a bin, 1/N at DC and at N/2.
 proc gaybo::dft_mag {vals} {
     set n [llength $vals]
     set pi [expr {acos(-1)}]
@@ -100,7 +99,7 @@ proc gaybo::dft_mag {vals} {
             set im [expr {$im - $v * sin($a)}]
             incr i
         }
-        set s [expr {$k == 0 ? 1.0 / $n : 2.0 / $n}]
+        set s [expr {$k == 0 || 2 * $k == $n ? 1.0 / $n : 2.0 / $n}]
         lappend out [expr {$s * hypot($re, $im)}]
     }
     return $out
@@ -115,9 +114,8 @@ proc gaybo::alias {h} {
     return $b
 }
 
-# SFDR, HD2, HD3 (dBc) from ngspice's spectrum of the record. The spectrum must agree with
-# the record it claims to come from (a garbled or stale file fails), and the input bin must
-# hold the fundamental.
+# SFDR, HD2, HD3 (dBc). The spectrum must agree with its own record (a garbled or stale file
+# fails), and the input bin must hold the fundamental.
 proc gaybo::sfdr {recfile specfile} {
     variable nsamp
     variable fbin

@@ -1,25 +1,20 @@
-#!/usr/bin/env tclsh
-# run.tcl: the specification's four tests of GAYBO's Tcl measurements, plus the offset record
-# of the second plan review (case 1). Runs from any folder; works in a fresh temporary folder.
-#   1 hd3      a sine with a -60 dBc third harmonic reads within 0.5 dB
-#   2 swapped  swapped clock phases are caught (no figure, non-zero exit)
-#   3 pick     a worst pick holds with unequal values in either order
-#   4 garbled  a missing or garbled waveform fails
-#   5 offset   a -3 mV held record reads 3 mV, above the 1.5 mV limit (not a pass by its sign)
-# A failing case is printed as MISS; it fails this run unless meas/tests/misses lists it.
+# Prints PASS or MISS a case; a miss fails the run unless meas/tests/misses lists it.
 # Last line: "N passed, N failed".
 set here [file normalize [file dirname [info script]]]
 set meas [file dirname $here]
+set cases [file join [file dirname $meas] tests cases]
 source [file join $meas gaybo_meas.tcl]
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] gaybo_meas_tests_[pid]]
 file delete -force $work
 file mkdir $work
 cd $work
 
-proc run_deck {swap} {
-    global here
+# known record: swap = 1 exchanges the clock phases, half = amplitude of a tone at fs/2
+proc run_deck {swap {half 0}} {
+    global cases
     file delete -force sine.rec sine.spec
-    if {[catch {exec ngspice -b -D swap=$swap [file join $here sine_record.spice] 2>@1} out]} {
+    set deck [file join $cases sine_record.spice]
+    if {[catch {exec ngspice -b -D swap=$swap -D halftone=$half $deck 2>@1} out]} {
         if {![file exists sine.rec]} { error "ngspice failed: [string range $out end-400 end]" }
     }
     if {![file exists sine.rec] || ![file exists sine.spec]} { error "ngspice wrote no record" }
@@ -60,6 +55,18 @@ case hd3 {
     if {$hd3 eq "" || abs($hd3 + 60) > 0.5} { error "hd3_db = '$hd3', expected -60 +/- 0.5" }
     set sfdr [figure $out sfdr_db]
     if {$sfdr eq "" || abs($sfdr - 60) > 0.5} { error "sfdr_db = '$sfdr', expected 60 +/- 0.5" }
+}
+# 1.2 mV at fs/2 beside 0.6 V: a scale of 2/N on bin N/2 would read 2.4 mV and 47.96 dB
+case half {
+    run_deck 0 1.2e-3
+    set spur [lindex [gaybo::read_spectrum sine.spec] end]
+    if {abs($spur / 1.2e-3 - 1) > 0.01} { error "fs/2 tone reads [format %.4g $spur] V, expected 1.2 mV" }
+    lassign [measure sfdr.tcl sine] rc out
+    if {$rc} { error "sfdr.tcl failed on a record with a tone at fs/2: $out" }
+    set sfdr [figure $out sfdr_db]
+    if {$sfdr eq "" || abs($sfdr - 53.98) > 0.1} { error "sfdr_db = '$sfdr', expected 53.98 +/- 0.1" }
+    set hd3 [figure $out hd3_db]
+    if {$hd3 eq "" || abs($hd3 + 60) > 0.5} { error "hd3_db = '$hd3' beside the fs/2 tone, expected -60 +/- 0.5" }
 }
 case swapped {
     run_deck 1
