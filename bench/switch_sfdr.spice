@@ -23,7 +23,8 @@ vbhold bhold 0 pulse({vdd} 0 99.8n 0.2n 0.2n 49.4n 100n)
 vph1   ph1   0 pulse(0 {vdd} 99.8n 0.2n 0.2n 47.8n 100n)
 vph2   ph2   0 pulse({vdd} 0 98n 0.2n 0.2n 50.6n 100n)
 
-x1 vdd vss inp inn bp bn s1 s1b bhold gaybo_switch_pair
+x1 vdd vss inp inn bp bn s1 s1b bhold wellp welln gaybo_switch_pair
+x2 vdd wellp welln gaybo_switch_well
 
 * sampling capacitors, 2 pF MIM per side (31.5 x 31.5 um gave 2.003 pF at tt), as in gaybo_th
 xcsp bp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

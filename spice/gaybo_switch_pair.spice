@@ -14,6 +14,8 @@
 *   s1     in       rail clock, 1 = track; its falling edge (~48.4 ns) opens S1
 *   s1b    in       complement of s1
 *   bhold  in       rail level, 1 = S1 bodies to vss; rises >= 1 ns after s1 falls, falls with s1 rising
+*   wellp  io       isolated p-well of S1+ (its junction to the DNW is gaybo_switch_well)
+*   welln  io       isolated p-well of S1-
 *
 * Budget (architecture.md, every corner): switch row (differential) >= 78 dBc (limit 72);
 * Vgs and Vgd of every device <= 1.90 V (limit 1.98; ff_hot); Ron <= 50 ohm over 0.6 .. 1.2 V.
@@ -24,8 +26,6 @@
 *   cbbp   boost-cap bottom plate (vss in hold, vin in track)
 *   kp     gate of the top-plate-to-gate pfet m8p (vdd in hold, cbbp in track)
 *   dp     mid node of the cascoded gate pull-down
-*   bodyp  isolated p-well of the main switch and its body tie
-*   dnwp   deep n-well under bodyp (tied to vdd through its ring)
 *   ck2, ck2b  shared clock doubler: ~1.8 vdd / vdd, gate of the top-plate chargers mcpp, mcpn
 *   q2d, q2bd  doubler cap drivers (NOT s1, NOT s1b): fast fall, slow (~4-9 ns) rise
 *   q2dm, q2bdm  inner node of each driver's pull-up (switch pfet, then poly resistor)
@@ -47,22 +47,16 @@
 * >= vdd - Vt, and each doubler cap driven by an inverter that falls fast and rises slowly,
 * so every rise of ck2 or ck2b is followed by the node it charges (mcpp/mq2 act as followers).
 
-.subckt gaybo_switch_pair vdd vss inp inn bp bn s1 s1b bhold
+.subckt gaybo_switch_pair vdd vss inp inn bp bn s1 s1b bhold wellp welln
 
 *---------------------------------------------------------------- S1+ ----
-* main switch, in the isolated p-well bodyp
+* main switch, in the isolated p-well wellp
 * W/L 20/0.15: Ron ~ 1/(k' W/L Vov) ~ 40 ohm with Vov ~ 1 V (seen: 39 ohm tt, 37 ohm ss_cold), < 50 ohm budget
-xm1p bp gp inp bodyp sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=2.9 as=5.05 pd=1.16 ps=12.0
+xm1p bp gp inp wellp sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=2.9 as=5.05 pd=1.16 ps=12.0
 * body tie in track (inside the well): 2/0.15, ~0.5 kohm against ~45 fF of well and junctions: 25 ps
-xmtp bodyp gp inp bodyp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
+xmtp wellp gp inp wellp sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 * body to vss in hold (outside the well, gated by bhold): 1/0.15 pulls ~50 fF down in < 1 ns
-xmhp bodyp bhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
-* p-well to deep n-well junction of the isolated well (~10 x 7 um: m1p and mtp): the kit's
-* pw2dn capacitance for area 70 um2 and perimeter 34 um (26.8 + 12.7 fF at 0 V, ~28 fF at 1 V
-* reverse) in a plain junction model, dpw2dn below; the DNW reaches vdd through its n-well
-* ring, ~200 ohm of DNW and ring contacts
-dwp bodyp dnwp dpw2dn
-rdwp dnwp vdd 200
+xmhp wellp bhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 
 * boost capacitor: 22 x 22 um MIM ~ 1 pF, 16x the gate load; bottom plate (c1, met3) on the driven cbbp
 xcbp cbtp cbbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -133,11 +127,9 @@ xrq2bd q2bdm q2bd vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1
 
 *---------------------------------------------------------------- S1- ----
 * mirror image of S1+, same sizes and reasons
-xm1n bn gn inn bodyn sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=2.9 as=5.05 pd=1.16 ps=12.0
-xmtn bodyn gn inn bodyn sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
-xmhn bodyn bhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
-dwn bodyn dnwn dpw2dn
-rdwn dnwn vdd 200
+xm1n bn gn inn welln sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=2.9 as=5.05 pd=1.16 ps=12.0
+xmtn welln gn inn welln sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
+xmhn welln bhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 
 xcbn cbtn cbbn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xm9n cbbn gn inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
@@ -152,12 +144,5 @@ xm6n kn s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=1.08 as=1.08 pd=6.72 ps
 
 xm7n gn vdd dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.16 pd=8.72 ps=0.58
 xm10n dn s1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.44 pd=0.58 ps=8.72
-
-*---------------------------------------------------------------- models ----
-* p-well/DNW junction of one isolated well. The kit's sky130_fd_pr__model__parasitic__diode_pw2dn
-* broke current conservation and the time step here (doc/failures.md); this card carries its
-* numbers for the well above: cjo = cj*A + cjsw*P = 3.824e-4*70e-12 + 3.743e-10*34e-6,
-* m ~ its area grading 0.34, vj = pb 0.588; leakage js*A ~ 1e-18 A
-.model dpw2dn d (level=1 is=1e-18 n=1.08 cjo=39.5f m=0.34 vj=0.588 tt=0)
 
 .ends gaybo_switch_pair

@@ -39,7 +39,8 @@ xfsm vdd ph1 rst_n test cmp ota_rst cmp_en cal ready trim5 trim4 trim3 trim2 tri
 xbias vdd vss ibias vcmi vocm vbp vbnr gaybo_bias
 xclk vdd vss ph1 ph2 cal ota_rst cmp_en s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk
 + gaybo_clkgen
-xsw vdd vss vinp vinn bp bn s1 s1b bhold gaybo_switch_pair
+xsw vdd vss vinp vinn bp bn s1 s1b bhold wellp welln gaybo_switch_pair
+xswell vdd wellp welln gaybo_switch_well
 xota vdd vss tp tn outp outn cmfb fp fn vbp vbnr gaybo_ota
 xcmfb vdd vss outp outn vocm vbnr cmfb c1 c1b c2 c2b gaybo_cmfb
 xdac vdd vss fp fn vbp cal trim5 trim4 trim3 trim2 trim1 trim0 gaybo_trimdac

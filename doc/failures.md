@@ -5,12 +5,15 @@ BENCH --corner C`; block runs used the block's own working configuration while i
 was made, and are named by bench). Newest blocks first within each section.
 
 ## Switch pair (gaybo_switch_pair)
-1. **The kit's well diode broke the simulation.** Timestep too small in track, then about 6 uA
-   of input current from nowhere (source currents did not sum to zero); SFDR read 59-61 dBc.
-   Cause: sky130_fd_pr__model__parasitic__diode_pw2dn (and __diode_pw2nd_05v5) misbehave in this
-   ngspice set-up. Fix: a plain junction model in the cell, dpw2dn, with the kit's capacitance
-   figures for this well, and a 200 ohm ring resistor to vdd. Runs: switch leak decks with and
-   without the kit diode (37 pA without), at tt.
+1. **The kit's well diode broke the transient.** Time step too small in track, then about
+   6 uA of input current from nowhere; SFDR read 59-61 dBc. Cause: the combined kit model of
+   sky130_fd_pr__model__parasitic__diode_pw2dn sets rs = 900e-12, which ngspice divides by an
+   area given in um2, so the junction gets a ~1e-11 ohm series node that it can't step (a
+   10 kohm charge of the diode alone stops 5 ns after its edge; rs = 0 or 900 runs). Fix: the
+   well cell gaybo_switch_well holds a card with the kit's pw2dn numbers (grading, leakage,
+   temperature coefficients, cj following the corner) and rs = 900 as the kit's ngspice
+   parasitics file gives it; the earlier plain card and its 200 ohm ring resistor are gone.
+   Runs: a 10 kohm charge deck with each rs, and switch_sfdr at tt (80.37 dBc).
 2. **No operating point in track.** Starting from the operating point with s1 high failed at
    1.04 ns. Cause: the boost capacitor is open at DC, so track has no real operating point.
    Fix: benches start in hold (the whole-circuit decks start with cal = 1, which holds S1
