@@ -7,7 +7,7 @@ COSIM := build/cosim/gaybo_cal_fsm_cosim.so
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all main test meas-tests signoff cosim vgs-list clean
+.PHONY: all main test meas-tests signoff cosim vgs-list layout clean
 all: main
 
 # the FSM as a d_cosim library (Verilator through ngspice's vlnggen); never committed
@@ -17,6 +17,21 @@ $(COSIM): rtl/gaybo_cal_fsm_cosim.v rtl/gaybo_cal_fsm.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/gaybo_cal_fsm_cosim.v ../../rtl/gaybo_cal_fsm.sv > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log; exit 1; }
 	test -f $(COSIM)
+
+# the drawn switch pair: Magic runs layout/gaybo_switch_pair.tcl (the kit's generators) into
+# build/layout/ (GDS and .mag, never committed); `make layout` also redraws its picture
+LAYOUT := build/layout/gaybo_switch_pair.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+$(LAYOUT): layout/gaybo_switch_pair.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gaybo_switch_pair.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -30 build/layout/magic.log; exit 1; }
+	! grep -E 'must be at least|[Ee]rror|invalid command' build/layout/magic.log
+	grep 'pwell area_um2' build/layout/magic.log
+	test -f $(LAYOUT)
+doc/plots/gaybo_switch_pair.png: $(LAYOUT) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
+layout: $(LAYOUT) doc/plots/gaybo_switch_pair.png
 
 # the gate-source pairs of the sampling path, generated from the netlists: build/ holds the
 # fresh copy that signoff's rebuilt check compares with the committed bench/vgs_devices.spice
@@ -42,7 +57,7 @@ meas-tests:
 	tclsh meas/tests/run.tcl
 
 # the whole sign-off; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN: every failure is pending)
-signoff: $(COSIM) build/vgs_devices.spice
+signoff: $(COSIM) build/vgs_devices.spice $(LAYOUT)
 	mkdir -p build
 	rc=0; signoff run signoff/gaybo.toml 2>&1 | tee build/signoff.log || rc=$$?; \
 	echo "---- signoff/pending (rows not met or not built yet)"; cat signoff/pending; \

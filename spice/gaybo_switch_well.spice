@@ -3,9 +3,10 @@
 * WELL JUNCTIONS
 * Magic extracts an isolated p-well only as a linear overlap capacitance to its DNW, so the
 * junction of each drawn well stays here. Area (um2) and perimeter (um) are those of the
-* drawn p-well; the DNW sits at vdd through its n-well ring.
-dwp wellp vdd gaybo_pw2dn area=70 pj=34
-dwn welln vdd gaybo_pw2dn area=70 pj=34
+* drawn p-well (layout/gaybo_switch_pair.tcl: 5.94 x 8.32 um, its DNW less the n-well ring);
+* the DNW sits at vdd through its n-well ring.
+dwp wellp vdd gaybo_pw2dn area=49.42 pj=28.52
+dwn welln vdd gaybo_pw2dn area=49.42 pj=28.52
 
 * The kit's combined pw2dn sets rs = 900e-12, which ngspice reads as ~1e-11 ohm at an area in
 * um2, and the transient stops on that node (time step too small, even on a plain 10 kohm
