@@ -1,4 +1,4 @@
-hold_ron: on-resistance of the hold-stage switches over their nodes' ranges (design review, finding 1; budgets S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm at ss_cold)
+hold_ron: on-resistance of the hold-stage switches over their nodes' ranges (budgets S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm at ss_cold)
 * Each switch of spice/gaybo_th.spice alone, gate at {vdd} (complement at 0), one terminal
 * swept over the node's range and the other held 1 mV below it: Ron = 1 mV / I.
 *   S2, S2x: top plate at vcmi, 0.40 .. 0.60 V; S3: B to output, 0.50 .. 1.30 V;

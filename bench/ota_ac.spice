@@ -1,5 +1,5 @@
 * ota_ac: gaybo_ota open-loop gain, GBW and loop phase margin with the flip-around hold load
-* (budget rows of architecture.md: A0 >= 70 dB, >= 60 dB at +/-0.6 V diff, GBW >= 60 MHz, PM >= 60 deg)
+* (budgets: A0 >= 70 dB, >= 60 dB at +/-0.6 V diff, GBW >= 60 MHz; row hold_pm >= 60 deg)
 * Load per side: 2 pF (SAR/bench) + 0.3 pF (CMFB) + Cs 2 pF in series with 0.35 pF (OTA input and
 * top plate), beta = 2/2.35 = 0.85. Bench fixtures (not in the product netlist): an ideal CM loop
 * on cmfb (the SC CMFB has no DC solution) and a DC servo (1 GH choke) holding v(outp,outn) at vt.

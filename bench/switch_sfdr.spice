@@ -66,7 +66,7 @@ wrdata switch_sfdr.rec vd track hold
 fft vd bpse
 wrdata switch_sfdr.spec mag(vd)
 
-* ---- single-ended HD2 of B+ for information (design review, finding 5); SFDR, HD2, HD3
+* ---- single-ended HD2 of B+ for information (the pair cancels it differentially); SFDR, HD2, HD3
 * of the differential record come from meas/sfdr.tcl (the bench's post)
 let mse = mag(bpse)
 let sehd2 = db(mse[2]) - db(mse[31])

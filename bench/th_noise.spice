@@ -9,7 +9,7 @@ th_noise: differential output noise in hold, sampled kT/C plus OTA, from .noise 
 * vn_uv = sqrt(sampled^2 + hold^2), in uV rms. No KLU (it breaks .noise).
 * Fixtures, stated (none is in the product netlist):
 *  - ecm: the switched-capacitor CMFB has no DC path, so an ideal, noiseless E-source drives
-*    its control node to vbnr + 20 (output CM - vocm), closing the common-mode loop (finding 8);
+*    its control node to vbnr + 20 (output CM - vocm), closing the common-mode loop;
 *  - egp, egn: the boost capacitors are open at DC, so S1's gates are held at vin + 0.9 vdd in
 *    track (the boosted level) and at 0 in hold;
 *  - rtp, rtn: 1 Gohm noiseless resistors from the top plates to vcmi give the floating top

@@ -1,12 +1,7 @@
 #!/usr/bin/env bash
-# th_ready_trim: the trim result when calibration follows power-up (second plan review, case 2;
-# the project's row th_trim_powerup). A known OTA input offset of +10 mV, then -10 mV, is put
-# in series with the OTA's inp in a copy of spice/gaybo_th.spice made in the run folder (a
-# stimulus in a copy, not in the product). Each run powers up as th_ready does (vdd ramps in
-# 100 ns, ibias with it, rst_n released at 300 ns while the bias is starting), lets the FSM
-# search, and reads the four holds after ready. Prints offset_mv (largest |held value| over
-# both runs and their four holds, mV), code_p and code_n (the codes the two runs end at).
-# Exits non-zero, with no figure, when a run or a measure fails.
+# th_ready_trim: calibration right after power-up with +10 mV, then -10 mV, of OTA input
+# offset in series with the OTA's inp, in a copy of the top made in the run folder. Prints
+# offset_mv (largest held value of both runs), code_p and code_n.
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?}
