@@ -1,35 +1,19 @@
-// gaybo_cal_fsm: GAYBO's offset-trim controller, a successive-approximation search run once
-// at every reset release (architecture.md, "Calibration").
-//
-// Ports
-//   clk      in   ph1 of the product's two-phase clock; every decision is taken on its rising edge
-//   rst_n    in   active-low reset, asynchronous in, synchronous out (two flops)
-//   test     in   sampled at reset release: 1 loads TRIM_FIXED and skips the search
-//   cmp      in   StrongARM decision latched in the trial's last ph2: 1 = outp > outn
-//   ota_rst  out  1 for the first cycle of every trial (S4 shorts the OTA outputs) and while waiting
-//   cmp_en   out  1 in the last cycle of every trial (the comparator fires once, in its ph2)
-//   cal      out  1 from reset until the last bit is decided (S1, S3 open; S2, S2x closed)
-//   ready    out  1 one full cycle after cal falls; 0 whenever rst_n is low
-//   trim     out  offset-binary trim code, 32 = no trim; a SAR search sets or clears one bit
-//                 a trial and never counts, so the code cannot wrap
-//
-// Search: a higher code moves outp - outn up, so cmp = 1 (outp above outn) clears the trial bit.
-// Ready = (2 sync + N_WAIT + 6 * CYC_PER_BIT + 1) cycles after release, 7.5 us at 10 MHz.
+// Offset-trim controller: a successive-approximation search of the trim code at every reset release.
 `timescale 1ns/10ps
 module gaybo_cal_fsm #(
     parameter int N_WAIT      = 24,  // cycles for bias and CMFB to settle (budget 2 us)
     parameter int CYC_PER_BIT = 8,   // 1 reset cycle + ~6.5 cycles of open-loop integration
     parameter logic [5:0] TRIM_FIXED = 6'd32  // exactly zero trim (fixed unit cell)
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       test,
-    input  logic       cmp,
-    output logic       ota_rst,
-    output logic       cmp_en,
-    output logic       cal,
-    output logic       ready,
-    output logic [5:0] trim
+    input  logic       clk,      // ph1; decisions on its rising edge
+    input  logic       rst_n,    // asynchronous in, synchronous out
+    input  logic       test,     // at release: load TRIM_FIXED, no search
+    input  logic       cmp,      // 1 = outp above outn, latched in ph2
+    output logic       ota_rst,  // S4 closed: first cycle of a trial
+    output logic       cmp_en,   // comparator fires: last cycle of a trial
+    output logic       cal,      // S1, S3 open; S2, S2x closed
+    output logic       ready,    // samples valid
+    output logic [5:0] trim      // offset binary, 32 = no trim
 );
   typedef enum logic [1:0] {WAIT, SEARCH, DONE} state_t;
 
@@ -85,6 +69,7 @@ module gaybo_cal_fsm #(
           cmp_en  <= (count == 5'(CYC_PER_BIT - 2));
           if (count == 5'(CYC_PER_BIT - 1)) begin  // decision of the trial bit
             count <= '0;
+            // A higher code moves outp - outn up, so outp above outn clears the bit.
             if (cmp) trim[bit_i] <= 1'b0;
             if (bit_i == 3'd0) begin
               state <= DONE;

@@ -1,11 +1,8 @@
-// gaybo_cal_fsm_cosim: d_cosim wrapper of gaybo_cal_fsm for ngspice (built by `ngspice vlnggen`,
-// which names its library after this .v file and reorders ports, hence one vector each way).
-//   din  = {cmp, test, rst_n, clk}                        d_cosim pins [cmp test rst_n clk]
-//   dout = {ota_rst, cmp_en, cal, ready, trim[5:0]}       pins [ota_rst cmp_en cal ready t5 .. t0]
+// d_cosim wrapper of gaybo_cal_fsm, one vector each way because vlnggen reorders ports.
 `timescale 1ns/10ps
 module gaybo_cal_fsm_cosim (
-    input  wire [3:0] din,
-    output wire [9:0] dout
+    input  wire [3:0] din,   // {cmp, test, rst_n, clk}
+    output wire [9:0] dout   // {ota_rst, cmp_en, cal, ready, trim[5:0]}
 );
   wire       ota_rst, cmp_en, cal, ready;
   wire [5:0] trim;

@@ -1,10 +1,4 @@
-// gaybo_cal_fsm_tb: RTL bench of the calibration FSM (row no_wrap: fsm.wraps <= 0).
-// Runs under Verilator (--binary --timing) from random initial states (+verilator+rand+reset+2,
-// seeded by the caller). Cases: in-range comparators at every threshold, both polarities of a
-// stuck comparator, thresholds out of range on both sides, reset mid-search, the test pin.
-// Prints "failures = N" and "wraps = N"; a wrap is a search that ends at the far end of the
-// range from where its comparator pushed, or any trim step that is not the set or clear of
-// the trial bit.
+// Self-checking bench of gaybo_cal_fsm from random initial states: prints failures and wraps.
 `timescale 1ns/10ps
 module gaybo_cal_fsm_tb;
   localparam int N_WAIT = 24, CPB = 8;
