@@ -1,0 +1,115 @@
+GAYBO design review
+===================
+
+The plan was reviewed before any circuit was drawn, and the first cut of the whole circuit
+was reviewed again on its netlists and waveforms. Each failing case below was worked through
+or run, and each stays covered by a row, a bench or a test. Figures are in the README's
+results table, from the CI run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Plain switches do not conduct at the common modes: at ss_cold a standard-Vt nfet with
+       its source at 0.9 V passes 11 uS and the pfet 0.5 uS, so S2, S2x and S3 stay open.
+     - serious
+     - OTA with a PMOS lvt input pair at vcmi ~0.5 V, so S2 and S2x are plain nfets with
+       Vgs >= 1.1 V. S3 and S4 are lvt transmission gates at the output common mode, sized
+       at ss_cold.
+     - hold_ron at every corner; rows th_settle and th_sfdr at ss_cold
+   * - The trim search has memory: with S4 open the OTA integrates from the last trial's
+       rail, and a residual of the other sign below ~3 mV never flips the comparator.
+     - serious
+     - ota_rst closes S4 for the first cycle of every trial, so each trial integrates from
+       zero.
+     - row th_offset over 16 mismatch samples a corner; its log prints each code
+   * - A Tcl search of the trim code hides the search's memory and any sign error between
+       the FSM and the DAC.
+     - serious
+     - th_offset runs the product's calibration, FSM in d_cosim, from reset release through
+       ready, inputs shorted; offset_pre comes from a second run with test = 1.
+     - row th_offset (a sign error runs the code to 0 or 63)
+   * - The search leaves a one-LSB residual, and code 32 is half an LSB, not zero.
+     - serious
+     - A fixed unit cell makes code 32 exactly zero, and one more unit during calibration
+       shifts the decision by half an LSB, so the residual is within half an LSB.
+     - trim_span (null32_mv, dnl_lsb); rows trim_span, trim_span_mismatch, th_offset
+   * - The switch row read single-ended fails on the B-side junction charge (HD2 ~-72 dBc).
+     - serious
+     - switch_sfdr reads the pair differentially, v(B+) - v(B-); the single-ended HD2 is
+       printed for information.
+     - row switch_sfdr (se_hd2_db printed)
+   * - CI time: 64 whole-circuit calibrations at an estimated 30-60 s per simulated us.
+     - serious
+     - Runs start from the operating point where power-up is not the figure, test = 1 lets
+       cal fall after the synchroniser, tolerances and step limits are set per bench and
+       checked against a tighter run.
+     - CI's wall and CPU time, printed by .ci/run
+   * - th_ready released reset with the supply, so zero-initialised flops stood in for a reset.
+     - moderate
+     - rst_n is low through the supply ramp and released at 300 ns while the bias starts;
+       ready is 0 while rst_n is low; the RTL bench starts from random initial states.
+     - rows th_ready, no_early_valid; fsm
+   * - The switched-capacitor CMFB has no DC solution, so .op finds a dead point.
+     - moderate
+     - DC, AC and noise decks close the common-mode loop with a fixture that each deck
+       states; the product netlist is unchanged.
+     - ota_ac, trim_span, th_noise (fails when its hold point is > 20 mV off vocm)
+   * - The body's step to vss couples S1's gate below vss and can put a cascode pull-down
+       near 2.1 V at ff_hot.
+     - moderate
+     - The body moves with an edge at least 1 ns after the gate is low; vgs_max names the
+       device that sets it.
+     - clkgen_edges; rows vgs_max, vgs_max_cal
+   * - th_offset passed any negative offset, since it read the signed value.
+     - serious
+     - offset_mv is the largest magnitude over the four holds after ready.
+     - measurement test offset (a -3 mV record must read 3 mV); row th_offset
+   * - No row judged the trim when calibration follows power-up, with the bias still
+       settling.
+     - serious
+     - th_ready_trim inserts +10 mV, then -10 mV, of OTA input offset in a copy of the top
+       and calibrates from power-up.
+     - row th_trim_powerup at every corner
+   * - vgs_max never saw calibration, where S4 closes across railed outputs and the clock
+       doubler restarts.
+     - serious
+     - S4 is a rail-driven lvt gate, never boosted; th_ready prints vgs_max_v through
+       power-up and calibration over the same device list.
+     - row vgs_max_cal at every corner
+   * - The first samples flagged ready are wrong: in calibration S1 and S3 were open, B
+       floated and the doubler was not pumped, so the first track barely conducted and the
+       next one kicked vcmi by +150 mV. With a full-scale 4.84 MHz input the first flagged
+       samples erred by up to 4.7 mV at ss_cold.
+     - serious
+     - CASE_FIRST_VALID_FIX
+     - row first_valid (first 8 valid samples against a sine fitted to the next 32, within
+       1 mV, every corner)
+   * - Gate voltage above 1.98 V inside the specified range: 1.982-1.989 V at 1.9 V, -40 C
+       on every process, at the first s1 edge after calibration (xm8p/xm8n gate to drain) and
+       from s1's dip below vss (xm6p).
+     - serious
+     - CASE_VGS_FIX
+     - rows vgs_max_1v9_cold and vgs_max_cal_1v9_cold (tt and ff_hot at 1.9 V, -40 C); sf
+       and fs in the crossing table of doc/datasheet.md
+   * - The schematics carried no estimated wire loads.
+     - moderate
+     - Every block that stays schematic carries a WIRE LOADS section (~0.1 fF per um of
+       estimated route) on its long nets; the drawn pair has its extracted capacitance.
+     - every bench that holds the blocks
+   * - The p-well to DNW junction of the pair was a plain diode card beside a plain 200 ohm
+       resistor, and Magic's extraction keeps only a linear overlap capacitance.
+     - moderate
+     - The junction sits in the schematic-only leaf gaybo_switch_well beside the drawn pair,
+       at the drawn wells' area and perimeter, with the kit's pw2dn numbers; the resistor
+       is gone. The kit's own combined model stops ngspice's transient (see doc/failures.md).
+     - switch_sfdr on the extracted pair; pending row gaybo_switch_well_kit_junction
+   * - The worst spur at ss_hot sat at fs/2 (bin 32, bin 30 next), no harmonic of the input,
+       and the spectrum read a tone at fs/2 at twice its amplitude.
+     - moderate
+     - CASE_FS2_FIX Bin N/2 is scaled by 1/N.
+     - th_sfdr at ss_hot; measurement test half (a known tone at fs/2)

@@ -59,8 +59,8 @@ sim` only: no row uses them.
 | model_sfdr | model SFDR at tt (stretch) | >= 70 dBc | | | | | pending: the model is not built yet |
 
 The open items, each with its reason, are in `signoff/pending`, which `make test` prints.
-Design failures met on the way are in `doc/failures.md`; the review findings and the runs that
-answer them are in `doc/review.md`; the datasheet is `doc/datasheet.md`.
+Design failures met on the way are in `doc/failures.md`; the review table, each failing
+case with its fix and the run that covers it, is `doc/design_review.rst`; the datasheet is `doc/datasheet.md`.
 
 ### Simulation time (design review, finding 6)
 
