@@ -22,12 +22,14 @@ $(COSIM): rtl/gaybo_cal_fsm_cosim.v rtl/gaybo_cal_fsm.sv
 # build/layout/ (GDS and .mag, never committed); `make layout` also redraws its picture
 LAYOUT := build/layout/gaybo_switch_pair.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-$(LAYOUT): layout/gaybo_switch_pair.tcl
+$(LAYOUT): layout/gaybo_switch_pair.tcl spice/gaybo_switch_well.spice
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gaybo_switch_pair.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -30 build/layout/magic.log; exit 1; }
 	! grep -E 'must be at least|[Ee]rror|invalid command' build/layout/magic.log
-	grep 'pwell area_um2' build/layout/magic.log
+	a=$$(sed -n 's/^pwell area_um2 = \([0-9.]*\) perimeter_um = \([0-9.]*\).*/area=\1 pj=\2/p' build/layout/magic.log); \
+	  test -n "$$a" && grep -q "$$a" spice/gaybo_switch_well.spice \
+	  || { echo "spice/gaybo_switch_well.spice: the junction is not the drawn p-well ($$a)"; exit 1; }
 	test -f $(LAYOUT)
 doc/plots/gaybo_switch_pair.png: $(LAYOUT) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
