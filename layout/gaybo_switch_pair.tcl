@@ -204,8 +204,8 @@ proc switch_half {s} {
     vw m1 $uGP [expr {$ypb - 0.115}] $yU6 0.3
     via via1 $uGP $yC
     via via1 $uGP $yU6
-    # input on the three sources, B on the two inner drains
-    set yi [expr {$ymt}]
+    # input on the three sources (strap at the body tie's mid-height), B on the two inner drains
+    set yi $ymt
     set yb [expr {$yM1 - $fw/4}]
     foreach k {0 2 4} { via via1 [su m1$s $k] $yi 0.48 }
     via via1 [su mt$s 0] $yi 0.48
