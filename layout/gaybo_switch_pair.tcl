@@ -151,11 +151,12 @@ foreach t {B C D E} i {1 2 3 4} { set y$t [expr {$yA + 0.6*$i}] }
 set yB0 [expr {$yE + 1.0}]
 set wmax 0
 foreach n [array names W] { if {$n ne "m1" && $W($n) > $wmax} { set wmax $W($n) } }
-# upper channel: U1 s1, U2 s1b, U3 ck2, U4 bhold, U5 vdd, U6 ck2b, kp, gp
-set yU1 [expr {$yB0 + $wmax + 1.0}]
-foreach i {2 3 4 5 6} { set yU$i [expr {$yU1 + 0.6*($i-1)}] }
+# upper channel, from the device row up: s1, vdd, s1b, vss, bhold, vdd, ck2, and a local track
+# (ck2b, kp, gp). A supply lies between any two clocks: a clock edge kicks no other clock.
+set yU [expr {$yB0 + $wmax + 1.0}]
+foreach t {s1 vdd s1b vss bhold vdd2 ck2 loc} { set y$t $yU; set yU [expr {$yU + 0.6}] }
 # p-tap bar, capacitors, top ring
-set yT [expr {$yU6 + 0.8}]
+set yT [expr {$yloc + 0.8}]
 set yC0 [expr {$yT + 0.8}]
 set yC1 [expr {$yC0 + $CB + 0.4}]
 set yTop [expr {$yC1 + 0.8}]
@@ -185,7 +186,7 @@ set UMAX [expr {max($uCB + $CB/2.0 + 0.93, $uIN + 0.2) + 0.8}]
 
 # ---------------------------------------------------------------- ONE SWITCH (S1+ or S1-)
 proc switch_half {s} {
-    global S W D U L NF1 CB fw yD0 yD1 yM1 yPb yPt yA yB yC yD yE yB0 yU1 yU2 yU3 yU4 yU5 yU6 yC0 yC1
+    global S W D U L NF1 CB fw yD0 yD1 yM1 yPb yPt yA yB yC yD yE yB0 ys1 yvdd ys1b ybhold yvdd2 yck2 yloc yC0 yC1
     global uKP uGP uM1 uMT uPi uPo uDi uDo uBP uIN uCB UMAX
     # ---- WELL: DNW with its n-well ring (vdd), p-tap ring (the isolated well)
     box values [ux $uDi] $yD0 [ux $uDo] $yD1
@@ -201,9 +202,9 @@ proc switch_half {s} {
     set ypb [expr {[dbot m1$s] - $D(m1$s,pad)}]
     hw m1 $ypt $uGP [expr {$uMT + 0.145}] 0.23
     hw m1 $ypb $uGP [su m1$s $NF1] 0.23
-    vw m1 $uGP [expr {$ypb - 0.115}] $yU6 0.3
+    vw m1 $uGP [expr {$ypb - 0.115}] $yloc 0.3
     via via1 $uGP $yC
-    via via1 $uGP $yU6
+    via via1 $uGP $yloc
     # input on the three sources (strap at the body tie's mid-height), B on the two inner drains
     set yi $ymt
     set yb [expr {$yM1 - $fw/4}]
@@ -232,26 +233,26 @@ proc switch_half {s} {
         if {$n in {m8 m6}} { pfet $n$s $U($n) $y } else { nfet $n$s $U($n) $y }
     }
     # top plate charger mcp: vdd | cbt, gate ck2
-    sdown mcp$s 0 $yA;  sdown mcp$s 1 $yE;  gup mcp$s $yU3
+    sdown mcp$s 0 $yA;  sdown mcp$s 1 $yE;  gup mcp$s $yck2
     # top plate to gate m8 (pfet, well on cbt): cbt | gp, gate kp
-    sdown m8$s 0 $yE;   sdown m8$s 1 $yC;   gup m8$s $yU6
+    sdown m8$s 0 $yE;   sdown m8$s 1 $yC;   gup m8$s $yloc
     hw m1 [expr {$D(m8$s,y)}] [su m8$s 0] [expr {$U(m8) - 0.7}] 0.23
     # cascoded pull-down m7, m10: gp | dp | vss, gates vdd and s1b
-    sdown m7$s 0 $yC;   sdown m7$s 1 $yE;   gup m7$s $yU5
-    sdown m10$s 0 $yE;  sdown m10$s 1 $yB;  gup m10$s $yU2
+    sdown m7$s 0 $yC;   sdown m7$s 1 $yE;   gup m7$s $yvdd
+    sdown m10$s 0 $yE;  sdown m10$s 1 $yB;  gup m10$s $ys1b
     # kp to vdd m6 (pfet, well on vdd): vdd | kp, gate s1
-    sdown m6$s 0 $yA;   sdown m6$s 1 $yE;   gup m6$s $yU1
+    sdown m6$s 0 $yA;   sdown m6$s 1 $yE;   gup m6$s $ys1
     hw m1 [expr {$D(m6$s,y)}] [su m6$s 0] [expr {$U(m6) - 0.7}] 0.23
     # kick mk: kp | cbb, gate s1; follower mf: cbb | kp, gate gp
-    sdown mk$s 0 $yE;   sdown mk$s 1 $yD;   gup mk$s $yU1
-    sdown mf$s 0 $yD;   sdown mf$s 1 $yE;   gup mf$s $yU6
+    sdown mk$s 0 $yE;   sdown mk$s 1 $yD;   gup mk$s $ys1
+    sdown mf$s 0 $yD;   sdown mf$s 1 $yE;   gup mf$s $yloc
     # bottom plate to vss mcn: vss | cbb, gate s1b
-    sdown mcn$s 0 $yB;  sdown mcn$s 1 $yD;  gup mcn$s $yU2
+    sdown mcn$s 0 $yB;  sdown mcn$s 1 $yD;  gup mcn$s $ys1b
     # bottom plate to input m9s (gate s1), m9 (gate gp): cbb | in | cbb
-    sdown m9s$s 0 $yD;  sdown m9s$s 1 $yE;  gup m9s$s $yU1
-    sdown m9$s 0 $yE;   sdown m9$s 1 $yD;   gup m9$s $yU6
+    sdown m9s$s 0 $yD;  sdown m9s$s 1 $yE;  gup m9s$s $ys1
+    sdown m9$s 0 $yE;   sdown m9$s 1 $yD;   gup m9$s $yloc
     # body to vss in hold mh: vss | well, gate bhold
-    sdown mh$s 0 $yB;   gup mh$s $yU4
+    sdown mh$s 0 $yB;   gup mh$s $ybhold
     set u [su mh$s 1]
     vw m1 $u $yPt [dbot mh$s]
     via mcon $u $yPt
@@ -264,12 +265,12 @@ proc switch_half {s} {
     hw m2 $yD [expr {[su mk$s 1] - 0.16}] [expr {[su m9$s 1] + 0.16}]       ;# cbb
     hw m2 $yE [expr {[su m9s$s 1] - 0.16}] [expr {$uIN + 0.2}]              ;# in
     # kp, lower to upper channel
-    vw m1 $uKP $yE $yU6 0.2
+    vw m1 $uKP $yE $yloc 0.2
     via via1 $uKP $yE
-    via via1 $uKP $yU6
+    via via1 $uKP $yloc
     # ---- UPPER CHANNEL, local tracks
-    hw m2 $yU6 [expr {$U(m8) - 0.16}] [expr {$uKP + 0.16}]                  ;# kp
-    hw m2 $yU6 [expr {$U(mf) - 0.16}] [expr {$uGP + 0.16}]                  ;# gp
+    hw m2 $yloc [expr {$U(m8) - 0.16}] [expr {$uKP + 0.16}]                  ;# kp
+    hw m2 $yloc [expr {$U(mf) - 0.16}] [expr {$uGP + 0.16}]                  ;# gp
 
     # ---- BOOST CAPACITOR: bottom plate (m3) on cbb, top plate (m4) on cbt
     set yc [expr {($yC0 + $yC1)/2.0}]
@@ -287,17 +288,17 @@ proc switch_half {s} {
 # ---------------------------------------------------------------- CLOCK DOUBLER, ONE HALF
 # left half: own node ck2, driven by s1; right half: own node ck2b, driven by s1b
 proc doubler_half {s} {
-    global S W D U L RNX RL CQ2 CD2 yR0 yA yB yC yD yE yB0 yU1 yU2 yU3 yU4 yU5 yU6 yC1 uR uCQ uCD
-    set own  [expr {$S < 0 ? $yU3 : $yU6}]       ;# track of the own node (ck2 or ck2b)
-    set oth  [expr {$S < 0 ? $yU6 : $yU3}]       ;# track of the other node
-    set clk  [expr {$S < 0 ? $yU1 : $yU2}]       ;# s1 or s1b
+    global S W D U L RNX RL CQ2 CD2 yR0 yA yB yC yD yE yB0 ys1 yvdd ys1b ybhold yvdd2 yck2 yloc yC1 uR uCQ uCD
+    set own  [expr {$S < 0 ? $yck2 : $yloc}]     ;# track of the own node (ck2 or ck2b)
+    set oth  [expr {$S < 0 ? $yloc : $yck2}]     ;# track of the other node
+    set clk  [expr {$S < 0 ? $ys1 : $ys1b}]      ;# s1 or s1b
     foreach n {mq2 mcl2 mq2dn mq2dp} {
         set y [expr {$yB0 + $W($n)/2.0}]
         if {$n eq "mq2dp"} { pfet $n$s $U($n) $y } else { nfet $n$s $U($n) $y }
     }
     # cross-coupled recharge mq2: own | vdd, gate other; clamp mcl2: vdd | own, gate vdd
     sdown mq2$s 0 $yC;  sdown mq2$s 1 $yA;  gup mq2$s $oth
-    sdown mcl2$s 0 $yA; sdown mcl2$s 1 $yC; gup mcl2$s $yU5
+    sdown mcl2$s 0 $yA; sdown mcl2$s 1 $yC; gup mcl2$s $yvdd
     # cap driver: mq2dn vss | q2d, mq2dp q2dm | vdd (pfet, well on vdd), gates s1 (s1b)
     sdown mq2dn$s 0 $yB; sdown mq2dn$s 1 $yD; gup mq2dn$s $clk
     sdown mq2dp$s 0 $yE; sdown mq2dp$s 1 $yA; gup mq2dp$s $clk
@@ -349,19 +350,18 @@ set S 1
 set ue [expr {$UMAX - 0.6}]
 hw m2 $yA -$ue $ue                          ;# vdd
 hw m2 $yB -$UMAX $UMAX                      ;# vss, onto the ring
-hw m2 $yU1 -$ue $ue                         ;# s1
-hw m2 $yU2 -$ue $ue                         ;# s1b
-hw m2 $yU3 -[expr {$U(mcp)+0.2}] [expr {$U(mcp)+0.2}] ;# ck2
-hw m2 $yU4 -$ue $ue                         ;# bhold
-hw m2 $yU5 -$ue $ue                         ;# vdd
-hw m2 $yU6 -[expr {$U(mq2)+0.2}] 2.2             ;# ck2b
+foreach y [list $ys1 $yvdd $ys1b $ybhold $yvdd2] { hw m2 $y -$ue $ue }
+hw m2 $yvss -$UMAX $UMAX                    ;# vss, onto the ring
+hw m2 $yck2 -[expr {$U(mcp) + 0.2}] [expr {$U(mcp) + 0.2}]
+hw m2 $yloc -[expr {$U(mq2) + 0.2}] 2.2                    ;# ck2b
 # vdd, lower to upper channel, beyond the device row on both sides
 foreach sign {-1 1} {
     set S $sign
     set uv [expr {$U(mh) + 1.5}]
-    vw m1 $uv $yA $yU5 0.29
+    vw m1 $uv $yA $yvdd2 0.29
     via via1 $uv $yA
-    via via1 $uv $yU5
+    via via1 $uv $yvdd
+    via via1 $uv $yvdd2
 }
 set S 1
 
@@ -375,6 +375,7 @@ foreach sign {-1 1} {
     vw m1 $UMAX 0.3 [expr {$yT - 0.3}] 0.29
     vw mcon $UMAX 0.4 [expr {$yT - 0.4}] 0.17
     via via1 $UMAX $yB
+    via via1 $UMAX $yvss
 }
 set S 1
 
@@ -390,10 +391,10 @@ pin wellp m1 $uPo $yM1
 set S 1
 pin bn m3 $uBP -0.1
 pin welln m1 $uPo $yM1
-pin s1 m2 0 $yU1
-pin s1b m2 0 $yU2
-pin bhold m2 0 $yU4
-pin vdd m2 0 $yU5
+pin s1 m2 0 $ys1
+pin s1b m2 0 $ys1b
+pin bhold m2 0 $ybhold
+pin vdd m2 0 $yvdd
 pin vss m1 $UMAX [expr {$yT/2.0}]
 
 # ---------------------------------------------------------------- WELL AREA
