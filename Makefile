@@ -1,5 +1,5 @@
 # GAYBO: `make` runs the main job (the whole circuit at the typical corner, with its spectrum
-# plot); `make test` runs the measurement tests and the whole sign-off. `signoff` is a tool
+# plot); `make test` runs the measurement tests and the whole sign-off of both configurations. `signoff` is a tool
 # the project needs (on PATH); only SIGNOFF PASS on its last line is signed off.
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -58,12 +58,19 @@ main: $(COSIM) $(PY)
 meas-tests:
 	tclsh meas/tests/run.tcl
 
-# the whole sign-off; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN: every failure is pending)
+# the whole sign-off, both configurations: the drawn pair alone, then the whole circuit; fails
+# on SIGNOFF FAIL or ERROR in either (SIGNOFF OPEN: every failure is pending)
+verdict = tail -n 1 $(1) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 signoff: $(COSIM) build/vgs_devices.spice $(LAYOUT)
 	mkdir -p build
+	rp=0; signoff run signoff/gaybo_switch_pair.toml 2>&1 | tee build/signoff_switch_pair.log || rp=$$?; \
 	rc=0; signoff run signoff/gaybo.toml 2>&1 | tee build/signoff.log || rc=$$?; \
 	echo "---- signoff/pending (rows not met or not built yet)"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && [ $$rc -eq 0 ]
+	echo "---- verdicts"; \
+	echo "signoff/gaybo_switch_pair.toml: $$(tail -n 1 build/signoff_switch_pair.log)"; \
+	echo "signoff/gaybo.toml: $$(tail -n 1 build/signoff.log)"; \
+	$(call verdict,build/signoff_switch_pair.log) && [ $$rp -eq 0 ] && \
+	$(call verdict,build/signoff.log) && [ $$rc -eq 0 ]
 
 test: meas-tests signoff
 
