@@ -1,6 +1,9 @@
 th_sfdr: whole circuit, full-scale 4.84375 MHz at 10 MS/s, 64 held samples (rows th_sfdr, th_sfdr_tt, vgs_max)
 * From the operating point with test = 1 (code 32, no search: cal falls after the reset
-* synchroniser), 8 cycles of lead-in, then 64 held values read 1 ns before each hold ends.
+* synchroniser), then the 64 held values from the first hold after ready (2.7 us), each read
+* 1 ns before its hold ends; no record is written unless ready is high through all of them.
+* Values before ready are not valid: vcmi recovers from cal's end by about 0.77 a cycle
+* (ss_hot), and the sampling instant moves 0.94 ps per mV of vcmi.
 * Prints (through meas/sfdr.tcl and meas/pick.tcl) sfdr_db, hd2_db, hd3_db and vgs_max_v, the
 * largest gate-source or gate-drain voltage over S1 (main switch, body devices, bootstrap
 * devices), S2, S2x, S3 and S4, with the device that sets it.
@@ -22,10 +25,10 @@ cln outn 0 2p
 * reltol 1e-4: the 64 held samples agree with reltol 1e-5 within 0.01 dB of SFDR at tt, where
 * ngspice's default (1e-3) read 0.5 dB low (th_sfdr, tt, both runs in doc/failures.md)
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
-.tran 100n 7.197u 0.897u 0.5n
+.tran 100n 9.097u 2.797u 0.5n
 .control
 set specwindow=none
-save v(outp) v(outn) v(ph1) v(ph2) v(vdd) $vgs_nodes
+save v(outp) v(outn) v(ph1) v(ph2) v(vdd) v(ready) $vgs_nodes
 run
 * vgs: largest |gate-source| and |gate-drain| of each device over the sampled window
 echo "" > vgs.txt
@@ -39,9 +42,14 @@ end
 let vd = v(outp) - v(outn)
 let hold = v(ph2)/v(vdd)
 let track = v(ph1)/v(vdd)
-linearize vd hold track
-wrdata th_sfdr.rec vd track hold
-fft vd
-wrdata th_sfdr.spec mag(vd)
+let rdy_min = vecmin(v(ready)/v(vdd))
+if rdy_min gt 0.9
+  linearize vd hold track
+  wrdata th_sfdr.rec vd track hold
+  fft vd
+  wrdata th_sfdr.spec mag(vd)
+else
+  echo "th_sfdr: ready low within the record ($&rdy_min), no record written"
+end
 .endc
 .end
