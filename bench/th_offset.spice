@@ -24,14 +24,15 @@ xsrc vinp vinn 0 gaybo_source amp=0
 x1 vdd 0 vinp vinn outp outn ph1 ph2 ibias rst_n test ready t5 t4 t3 t2 t1 t0 gaybo_th
 clp outp 0 2p
 cln outn 0 2p
-* reltol 1e-4: the 64 held samples agree with reltol 1e-5 within 0.01 dB of SFDR at tt, where
-* ngspice's default (1e-3) read 0.5 dB low (th_sfdr, tt, both runs in doc/failures.md)
-.options reltol=1e-4 vntol=1e-7 abstol=1e-13
+* reltol 1e-3 and ngspice's own step limit, KLU: offset_mv, offset_pre_mv and code agree with
+* reltol 1e-5, vntol 1e-8, abstol 1e-14 and 0.5 ns steps within 4 uV (seeds 1-4, tt and
+* ss_cold), in under half the time of reltol 1e-4 and 1 ns steps
+.options reltol=1e-3 vntol=1e-7 abstol=1e-13 klu
 .control
 save v(outp) v(outn) v(ph1) v(ph2) v(vdd) v(ready) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 alterparam testlvl=$testlvl
 reset
-tran 100n $tstop $tstart 1n
+tran 100n $tstop $tstart
 let vd = v(outp) - v(outn)
 let hold = v(ph2)/v(vdd)
 let track = v(ph1)/v(vdd)
