@@ -146,6 +146,30 @@ was made, and are named by bench). Newest blocks first within each section.
    stack of sink, degeneration and cascode too little headroom at ss_hot, so the gain there
    collapsed as the common mode settled. Fix: vocm = 20/36 vdd (two divider units moved from
    the top string to the middle of gaybo_bias's divider): 0.217 mV at ss_hot, every other
-   corner <= 0.023 mV; th_sfdr at ss_hot unchanged (70.1 dBc, set by the OTA's gain
-   curve). Run: th_step at ss_hot before and after, then every whole-circuit bench again at
+   corner <= 0.023 mV; th_sfdr at ss_hot unchanged (70.1 dBc; its cause is the next entry).
+   Run: th_step at ss_hot before and after, then every whole-circuit bench again at
    every corner.
+6. **th_sfdr read spurs at bins 29, 30 and 32 at ss_hot** (71.7 dBc, fs/2 the largest). With
+   the input removed the held values carried no alternating term. Cause: the record began 19
+   cycles before ready, while vcmi was still recovering from the end of calibration (0.40 V
+   against 0.47 V at its first sample); the sampling instant moves by 0.94 ps per mV of vcmi,
+   so a decaying timing error times the slope of a 31/64 fs input alternated from sample to
+   sample. Fix: th_sfdr records the 64 holds after ready and writes no record unless ready is
+   high through them: 85.2 dBc at ss_hot, set by HD3. Runs: th_sfdr at ss_hot and tt before and
+   after, and copies of the deck with vcmi held by a source and with S1 clocked through
+   calibration.
+
+## Drawn switch pair (layout/gaybo_switch_pair.tcl)
+1. **The first GDS had no wells or rings**, and Magic still exited 0. Cause:
+   sky130::deep_nwell_draw and subconn_guard_draw read the box in internal units and drew
+   nothing under `units microns`. Fix: both are called under `units default`, and `make layout`
+   fails on the kit's "must be at least" messages. Run: the first picture of the layout.
+2. **Magic DRC errors in the first draft** (met1.2, capm.11). Cause: a doubler resistor's end on
+   mq2's strips, which would also have shorted q2dm to vdd, and MIM plates closer than 1.34 um
+   to other met3. Fix: the resistor placed by its inner end between the driver strips, the
+   boost capacitor 0.5 um further out, via3 landings 1.5 um below the plates. Run: the pair's
+   DRC.
+3. **Clock tracks side by side raised the gate voltage.** With s1 beside s1b (6.5 fF) th_ready's
+   vgs_max at ff_hot was 1.9765 V on the extraction; bhold beside s1 gave 2.0047 V. Fix: a
+   supply track between every two clock tracks (s1 to s1b 0.5 fF): 1.955 V in th_ready and
+   1.946 V in th_sfdr at ff_hot. Runs: th_ready and th_sfdr at ff_hot on the extraction.
