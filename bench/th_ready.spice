@@ -1,11 +1,13 @@
-th_ready: ready after reset release, power-up and bias start-up included, FSM in the loop (rows th_ready, no_early_valid)
+th_ready: ready after reset release with a full-scale input, power-up and bias start-up included, FSM in the loop (rows th_ready, no_early_valid, first_valid)
 * vdd ramps 0 -> {vdd} in 100 ns and the 10 uA reference starts with it; rst_n is held low
 * until 300 ns and released while the bias is still starting (design review, finding 7).
-* test = 0: the product's search runs. Inputs shorted at 0.9 V through 200 ohm.
+* test = 0: the product's search runs with the full-scale 4.84375 MHz input on from the start.
 * Prints t_ready_us (ready's rise less the release at 0.3 us), valid_before_cal (1 if ready
 * is ever high while rst_n is low or cal is high, or rises less than one period after cal
-* falls), code (the trim code at the end), and vgs_max_v through power-up and calibration
-* (row vgs_max_cal), with the device that sets it.
+* falls), code (the trim code at the end), vgs_max_v through power-up and calibration (row
+* vgs_max_cal, with the device that sets it, through meas/pick.tcl) and first_err_mv (meas/
+* first_valid.tcl: the first 8 samples flagged valid against a sine fitted to the next 32).
+* The run ends at the 40th sample flagged valid when ready rises at 7.7 us.
 .include bench/gaybo_stim.spice
 .include spice/gaybo_th.spice
 .include bench/vgs_devices.spice
@@ -16,16 +18,16 @@ iref vdd ibias pwl(0 0 100n 10u)
 vrst rst_n 0 pwl(0 0 300n 0 300.2n {vdd})
 vtest test 0 0
 xclk ph1 ph2 0 gaybo_clock
-xsrc vinp vinn 0 gaybo_source amp=0
+xsrc vinp vinn 0 gaybo_source amp=0.3
 x1 vdd vss vinp vinn outp outn ph1 ph2 ibias rst_n test ready t5 t4 t3 t2 t1 t0 gaybo_th
 clp outp 0 2p
 cln outn 0 2p
 * reltol 1e-4: the 64 held samples agree with reltol 1e-5 within 0.01 dB of SFDR at tt, where
 * ngspice's default (1e-3) read 0.5 dB low (th_sfdr, tt, both runs in doc/failures.md)
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
-.tran 1n 9u 0 1n uic
+.tran 1n 11.7u 0 1n uic
 .control
-save v(vdd) v(ready) v(rst_n) v(x1.cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) $vgs_nodes
+save v(vdd) v(ready) v(rst_n) v(x1.cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(outp) v(outn) v(ph1) v(ph2) $vgs_nodes
 run
 * vgs through power-up and calibration (second plan review, case 3): S4 closes across railed
 * outputs at every trial; meas/pick.tcl prints vgs_max_v and the device that sets it
@@ -48,5 +50,20 @@ echo "valid_before_cal = $&valid_before_cal"
 let code = (32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))/v(vdd)
 let code_end = code[length(code) - 1]
 echo "code = $&code_end"
+* held samples, one a period, read 1 ns before each hold ends
+let vd = v(outp) - v(outn)
+let track = v(ph1)/v(vdd)
+let hold = v(ph2)/v(vdd)
+let rdy = v(ready)/v(vdd)
+set tplot = $curplot
+setplot new
+compose time start=97n step=100n lin=117
+settype time time
+setscale time
+let vd = interpolate({$tplot}.vd)
+let track = interpolate({$tplot}.track)
+let hold = interpolate({$tplot}.hold)
+let rdy = interpolate({$tplot}.rdy)
+wrdata first_valid.rec vd track hold rdy
 .endc
 .end

@@ -141,6 +141,82 @@ case offset {
     if {$rc == 0} { error "garbled offset record read: $out" }
 }
 
+# first valid samples: a sine on a 5 mV offset, 20 mV off before ready, known errors after it
+proc run_first {args} {
+    global cases
+    file delete -force first_valid.rec
+    set defs {}
+    foreach {k v} $args { lappend defs -D $k=$v }
+    set deck [file join $cases first_valid_record.spice]
+    if {[catch {exec ngspice -b {*}$defs $deck 2>@1} out]} {
+        if {![file exists first_valid.rec]} { error "ngspice failed: [string range $out end-400 end]" }
+    }
+    if {![file exists first_valid.rec]} { error "ngspice wrote no record" }
+}
+proc first_err {} {
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc} { error "first_valid.tcl failed on a clean record: $out" }
+    return [figure $out first_err_mv]
+}
+case first_valid {
+    run_first erra 2.5m ka 3
+    set v [first_err]
+    if {$v eq "" || abs($v - 2.5) > 0.01} { error "first_err_mv = '$v', expected 2.5 +/- 0.01" }
+}
+# -3 mV on the first valid sample, +2 mV on the eighth: a signed pick reads 2, a slip by one
+# sample at ready reads 20 or 2, a fit without its offset term reads about 5
+case first_valid_sign {
+    run_first erra -3m ka 1 errb 2m kb 8
+    set v [first_err]
+    if {$v eq "" || abs($v - 3.0) > 0.01} { error "first_err_mv = '$v', expected 3.0 +/- 0.01" }
+    run_first erra 2m ka 1 errb -3m kb 8
+    set v [first_err]
+    if {$v eq "" || abs($v - 3.0) > 0.01} { error "first_err_mv = '$v' in the other order, expected 3.0 +/- 0.01" }
+}
+case first_valid_swapped {
+    run_first swap 1
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc == 0 || [figure $out first_err_mv] ne ""} { error "swapped phases not caught: $out" }
+}
+case first_valid_garbled {
+    run_first erra 2.5m ka 3
+    set lines [split [string trimright [slurp first_valid.rec] \n] \n]
+    set n [llength $lines]
+    file rename -force first_valid.rec saved.rec
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc == 0} { error "missing record read: $out" }
+    # 39 valid samples
+    write first_valid.rec [join [lrange $lines 0 [expr {30 + 39 - 1}]] \n]\n
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc == 0} { error "record with 39 valid samples read: $out" }
+    # the record starts after ready rose
+    write first_valid.rec [join [lrange $lines 31 end] \n]\n
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc == 0} { error "record without its first valid sample read: $out" }
+    # a text line
+    write first_valid.rec [join [lreplace $lines 40 40 "garbage here"] \n]\n
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc == 0} { error "garbled record read: $out" }
+    # a non-finite held value
+    set l [regexp -all -inline {\S+} [lindex $lines 33]]
+    write first_valid.rec [join [lreplace $lines 33 33 [join [lreplace $l 1 1 nan]]] \n]\n
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc == 0} { error "nan in record read: $out" }
+    # a dead output: every held value 0
+    set dead {}
+    foreach line $lines {
+        set l [regexp -all -inline {\S+} $line]
+        lappend dead [join [lreplace $l 1 1 0]]
+    }
+    write first_valid.rec [join $dead \n]\n
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc == 0} { error "record with no sine read: $out" }
+    # the clean record still reads
+    file rename -force saved.rec first_valid.rec
+    lassign [measure first_valid.tcl first_valid.rec] rc out
+    if {$rc} { error "clean record refused: $out" }
+}
+
 set known {}
 set mf [file join $here misses]
 if {[file exists $mf]} {
