@@ -1,7 +1,8 @@
 * clkgen_edges: gaybo_clkgen edge order and delays at 10 MHz, supply current, and the cal / ota_rst / cmp_en modes
 * ph1 high 0..48 ns, ph2 high 49..98 ns (200 ps edges). cal = 0 for 6 cycles (edges read in the
 * 2nd, current over cycles 2-6), then cal rises mid-ph1 at 620 ns, ota_rst for the cycle at
-* 700 ns, cmp_en for the cycle at 800 ns, and cal falls with ph1's rising edge at 1000 ns.
+* 700 ns (S1 tracks in its ph2), cmp_en for the cycle at 800 ns, and cal falls with ph1's
+* rising edge at 1000 ns.
 * Loads: the gate capacitances of the switches each output drives, as capacitors.
 vdd vdd 0 {vdd}
 vph1 ph1 0 pulse(0 {vdd} 0 0.2n 0.2n 47.6n 100n)
@@ -67,10 +68,15 @@ let idd_ua = -1e6*iavg
 meas tran ts1_fc when v(s1)=$&vh fall=1 from=615n to=630n
 meas tran tbh_rc when v(bhold)=$&vh rise=1 from=615n to=630n
 let cal_bhold_minus_s1_ns = 1e9*(tbh_rc - ts1_fc)
-* --- levels during cal: p1e high, s1 low, bhold high, p2 low, s4 = ota_rst, cmpclk = ph2 AND cmp_en
+* --- levels during cal: p1e high, s1 = ph2 AND ota_rst with bhold its complement, p2 low,
+* s4 = ota_rst, cmpclk = ph2 AND cmp_en
 meas tran p1e_min min v(p1e) from=625n to=995n
-meas tran s1_max max v(s1) from=625n to=995n
-meas tran bh_min min v(bhold) from=625n to=995n
+meas tran s1_max max v(s1) from=625n to=745n
+meas tran s1_max_c max v(s1) from=800n to=995n
+meas tran s1_min_b min v(s1) from=752n to=796n
+meas tran bh_min min v(bhold) from=625n to=745n
+meas tran bh_min_c min v(bhold) from=803n to=995n
+meas tran bh_max_b max v(bhold) from=752n to=796n
 meas tran p2_max max v(p2) from=625n to=995n
 meas tran s4_max_a max v(s4) from=650n to=695n
 meas tran s4_min_b min v(s4) from=702n to=798n
@@ -80,7 +86,14 @@ meas tran ck_min_b min v(cmpclk) from=851n to=896n
 meas tran ck_max_c max v(cmpclk) from=900n to=1100n
 let v9 = 0.9*vh*2
 let v1 = 0.1*vh*2
-let cal_logic_ok = (p1e_min gt v9)*(s1_max lt v1)*(bh_min gt v9)*(p2_max lt v1)*(s4_max_a lt v1)*(s4_min_b gt v9)*(s4_max_c lt v1)*(ck_max_a lt v1)*(ck_min_b gt v9)*(ck_max_c lt v1)
+let cal_logic_ok = (p1e_min gt v9)*(s1_max lt v1)*(s1_max_c lt v1)*(s1_min_b gt v9)*(bh_min gt v9)*(bh_min_c gt v9)*(bh_max_b lt v1)*(p2_max lt v1)*(s4_max_a lt v1)*(s4_min_b gt v9)*(s4_max_c lt v1)*(ck_max_a lt v1)*(ck_min_b gt v9)*(ck_max_c lt v1)
+* --- track in cal (ph2 of the ota_rst cycle): bhold falls before s1 rises, rises >= 1 ns after s1 falls
+meas tran tbh_fk when v(bhold)=$&vh fall=1 from=745n to=755n
+meas tran ts1_rk when v(s1)=$&vh rise=1 from=745n to=755n
+meas tran ts1_fk when v(s1)=$&vh fall=1 from=795n to=805n
+meas tran tbh_rk when v(bhold)=$&vh rise=1 from=795n to=805n
+let cal_s1r_minus_bholdf_ns = 1e9*(ts1_rk - tbh_fk)
+let cal_bholdr_minus_s1f_ns = 1e9*(tbh_rk - ts1_fk)
 * --- cal leaves with ph1's rising edge at 1000 ns: bhold falls no later than s1 rises
 meas tran tbh_fx when v(bhold)=$&vh fall=1 from=995n to=1010n
 meas tran ts1_rx when v(s1)=$&vh rise=1 from=995n to=1010n
@@ -100,6 +113,8 @@ echo "p1er_minus_p2bf_ns = $&p1er_minus_p2bf_ns"
 echo "idd_ua = $&idd_ua"
 echo "cal_bhold_minus_s1_ns = $&cal_bhold_minus_s1_ns"
 echo "cal_logic_ok = $&cal_logic_ok"
+echo "cal_s1r_minus_bholdf_ns = $&cal_s1r_minus_bholdf_ns"
+echo "cal_bholdr_minus_s1f_ns = $&cal_bholdr_minus_s1f_ns"
 echo "exit_s1r_minus_bholdf_ns = $&exit_s1r_minus_bholdf_ns"
 .endc
 .end

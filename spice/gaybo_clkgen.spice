@@ -45,6 +45,41 @@ xpa1 k a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 xpa2 k a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xpb y b k vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends gaybo_clkgen_aoi21
+* y = NOT(((a1 AND a2) OR b) AND c); c's nfet at the vss side, c's pfet across the output
+.subckt gaybo_clkgen_aoai211 a1 a2 b c y vdd vss wn=0.84 wp=1.68 wnc=1.68 wpc=1.68
+xna1 y a1 m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xna2 m a2 n vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb y b n vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145} as={wn*0.145} pd={wn+0.58} ps={wn+0.58}
+xnc n c vss vss sky130_fd_pr__nfet_01v8 w={wnc} l=0.15 ad={wnc*0.29} as={wnc*0.29} pd={2*wnc+0.58} ps={2*wnc+0.58}
+xpa1 k a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa2 k a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b k vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wpc} l=0.15 ad={wpc*0.29} as={wpc*0.29} pd={2*wpc+0.58} ps={2*wpc+0.58}
+.ends gaybo_clkgen_aoai211
+* y = NOT((a1 AND a2 AND a3) OR (b1 AND b2) OR c)
+.subckt gaybo_clkgen_aoi321 a1 a2 a3 b1 b2 c y vdd vss wn=0.84 wp=1.68
+xna1 y a1 ma vss sky130_fd_pr__nfet_01v8 w={1.5*wn} l=0.15 ad={wn*0.435} as={wn*0.435} pd={3*wn+0.58} ps={3*wn+0.58}
+xna2 ma a2 mb vss sky130_fd_pr__nfet_01v8 w={1.5*wn} l=0.15 ad={wn*0.435} as={wn*0.435} pd={3*wn+0.58} ps={3*wn+0.58}
+xna3 mb a3 vss vss sky130_fd_pr__nfet_01v8 w={1.5*wn} l=0.15 ad={wn*0.435} as={wn*0.435} pd={3*wn+0.58} ps={3*wn+0.58}
+xnb1 y b1 mc vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb2 mc b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn/2} l=0.15 ad={wn*0.145} as={wn*0.145} pd={wn+0.58} ps={wn+0.58}
+xpa1 ka a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa2 ka a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpa3 ka a3 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb1 kb b1 ka vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb2 kb b2 ka vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc y c kb vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends gaybo_clkgen_aoi321
+* y = NOT(a AND b AND c)
+.subckt gaybo_clkgen_nand3 a b c y vdd vss wn=1.26 wp=0.84
+xna y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends gaybo_clkgen_nand3
 
 .subckt gaybo_clkgen vdd vss ph1 ph2 cal ota_rst cmp_en s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk
 
@@ -71,7 +106,10 @@ xp1e d1 calb p1e vdd vss gaybo_clkgen_nand2 wn=6 wp=3
 xrd1 d1 d1r vss sky130_fd_pr__res_high_po w=0.35 l=10 mult=1
 xcd1 d1r vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xcald calb cald vdd vss gaybo_clkgen_inv wn=1 wp=2
-xs1 d1r d1 cald s1 vdd vss gaybo_clkgen_aoi21 wn=6 wp=6
+* S1 in calibration: tracks in ph2 of each cycle with ota_rst high, while S4 shorts the OTA
+* outputs, so B follows the input and the doubler pumps without disturbing the integration.
+xcph2 ph2 cald ota_rst cph2n vdd vss gaybo_clkgen_nand3 wn=1.5 wp=1.5
+xs1 d1r d1 cald cph2n s1 vdd vss gaybo_clkgen_aoai211 wn=6 wp=6 wnc=12 wpc=6
 * s1b: n 1.5 / p 3 into ~50 fF, one inverter after s1 (~50 ps)
 xs1b s1 s1b vdd vss gaybo_clkgen_inv wn=1.5 wp=3
 
@@ -85,7 +123,7 @@ xre1 e1 e1r vss sky130_fd_pr__res_high_po w=0.35 l=27 mult=1
 xce1 e1r vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 mult=1
 xe2 e1r sd vdd vss gaybo_clkgen_inv wn=0.42 wp=0.84
 * AOI21 n 3 (series pair) / p 3, into ~50 fF
-xbh ph1 calb sd bhold vdd vss gaybo_clkgen_aoi21 wn=3 wp=3
+xbh ph2 cald ota_rst ph1 calb sd bhold vdd vss gaybo_clkgen_aoi321 wn=3 wp=4.5
 
 * --- s4 = (ph1 AND NOT cal) OR ota_rst; s4b its complement
 xs4n ph1 calb ota_rst s4n vdd vss gaybo_clkgen_aoi21 wn=0.84 wp=1.68
