@@ -83,12 +83,12 @@ xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 
 .subckt gaybo_clkgen vdd vss ph1 ph2 cal ota_rst cmp_en s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk
 
-* --- cal complement (n 1 / p 2: drives p1e's NAND, bhold's AOI and two more gates, ~20 fF)
-xcalb cal calb vdd vss gaybo_clkgen_inv wn=1 wp=2
+* --- cal complement (n 1 / p 0.84: a slow rise keeps bhold's kick at cal exit small)
+xcalb cal calb vdd vss gaybo_clkgen_inv wn=1 wp=0.84
 
-* --- ph1b: ph1 inverted, strong (n 3 / p 6): drives p1e's NAND directly and, through the
-* poly resistor, the delay node d1r
-xd1 ph1 d1 vdd vss gaybo_clkgen_inv wn=3 wp=6
+* --- ph1b: ph1 inverted, strong rise (p 6: the sampling edge), slow fall (n 0.42): a fast
+* fall kicked s1 ~80 mV below vss through the AOI's series nfet (1.9 V, -40 C)
+xd1 ph1 d1 vdd vss gaybo_clkgen_inv wn=0.42 wp=6
 
 * --- p1e = ph1 OR cal = NAND(ph1b, NOT cal): one gate after ph1b. p1e falls when d1 rises,
 * through two series nfets (n 6 each, ph1b at the output side) into ~40 fF: ~0.1 ns edge.
@@ -108,8 +108,9 @@ xcd1 d1r vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
 xcald calb cald vdd vss gaybo_clkgen_inv wn=1 wp=2
 * S1 in calibration: tracks in ph2 of each cycle with ota_rst high, while S4 shorts the OTA
 * outputs, so B follows the input and the doubler pumps without disturbing the integration.
-xcph2 ph2 cald ota_rst cph2n vdd vss gaybo_clkgen_nand3 wn=1.5 wp=1.5
-xs1 d1r d1 cald cph2n s1 vdd vss gaybo_clkgen_aoai211 wn=6 wp=6 wnc=12 wpc=6
+xcph2 ph2 cald ota_rst cph2n vdd vss gaybo_clkgen_nand3 wn=0.84 wp=0.84
+* pull-up p 3 / 2 (c): a 0.2-0.3 ns rise; a faster one lifted kp of the pair ~70 mV over vdd
+xs1 d1r d1 cald cph2n s1 vdd vss gaybo_clkgen_aoai211 wn=6 wp=3 wnc=12 wpc=2
 * s1b: n 1.5 / p 3 into ~50 fF, one inverter after s1 (~50 ps)
 xs1b s1 s1b vdd vss gaybo_clkgen_inv wn=1.5 wp=3
 
@@ -122,8 +123,9 @@ xe1 s1 e1 vdd vss gaybo_clkgen_inv wn=0.42 wp=0.84
 xre1 e1 e1r vss sky130_fd_pr__res_high_po w=0.35 l=27 mult=1
 xce1 e1r vss sky130_fd_pr__cap_mim_m3_1 w=4.75 l=4.75 mult=1
 xe2 e1r sd vdd vss gaybo_clkgen_inv wn=0.42 wp=0.84
-* AOI21 n 3 (series pair) / p 3, into ~50 fF
-xbh ph2 cald ota_rst ph1 calb sd bhold vdd vss gaybo_clkgen_aoi321 wn=3 wp=4.5
+* AOI321 n 1 / p 1.5 into two 1 um gates; ph1 and ph2 at the vss ends of their stacks, so
+* their edges land on inner nodes while bhold is high
+xbh cald ota_rst ph2 calb ph1 sd bhold vdd vss gaybo_clkgen_aoi321 wn=1 wp=1.5
 
 * --- s4 = (ph1 AND NOT cal) OR ota_rst; s4b its complement
 xs4n ph1 calb ota_rst s4n vdd vss gaybo_clkgen_aoi21 wn=0.84 wp=1.68
