@@ -1,5 +1,5 @@
 # GAYBO: `make` runs the main job (the whole circuit at the typical corner, with its spectrum
-# plot); `make test` runs the measurement tests and the whole sign-off. `signoff` is a tool
+# plot); `make test` runs the measurement tests and the whole sign-off of both configurations. `signoff` is a tool
 # the project needs (on PATH); only SIGNOFF PASS on its last line is signed off.
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -7,7 +7,7 @@ COSIM := build/cosim/gaybo_cal_fsm_cosim.so
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all main test meas-tests signoff cosim vgs-list clean
+.PHONY: all main test meas-tests signoff cosim vgs-list layout clean
 all: main
 
 # the FSM as a d_cosim library (Verilator through ngspice's vlnggen); never committed
@@ -17,6 +17,23 @@ $(COSIM): rtl/gaybo_cal_fsm_cosim.v rtl/gaybo_cal_fsm.sv
 	cd build/cosim && ngspice vlnggen ../../rtl/gaybo_cal_fsm_cosim.v ../../rtl/gaybo_cal_fsm.sv > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log; exit 1; }
 	test -f $(COSIM)
+
+# the drawn switch pair: Magic runs layout/gaybo_switch_pair.tcl (the kit's generators) into
+# build/layout/ (GDS and .mag, never committed); `make layout` also redraws its picture
+LAYOUT := build/layout/gaybo_switch_pair.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+$(LAYOUT): layout/gaybo_switch_pair.tcl spice/gaybo_switch_well.spice
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gaybo_switch_pair.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -30 build/layout/magic.log; exit 1; }
+	! grep -E 'must be at least|[Ee]rror|invalid command' build/layout/magic.log
+	a=$$(sed -n 's/^pwell area_um2 = \([0-9.]*\) perimeter_um = \([0-9.]*\).*/area=\1 pj=\2/p' build/layout/magic.log); \
+	  test -n "$$a" && grep -q "$$a" spice/gaybo_switch_well.spice \
+	  || { echo "spice/gaybo_switch_well.spice: the junction is not the drawn p-well ($$a)"; exit 1; }
+	test -f $(LAYOUT)
+doc/plots/gaybo_switch_pair.png: $(LAYOUT) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
+layout: $(LAYOUT) doc/plots/gaybo_switch_pair.png
 
 # the gate-source pairs of the sampling path, generated from the netlists: build/ holds the
 # fresh copy that signoff's rebuilt check compares with the committed bench/vgs_devices.spice
@@ -41,12 +58,19 @@ main: $(COSIM) $(PY)
 meas-tests:
 	tclsh meas/tests/run.tcl
 
-# the whole sign-off; fails on SIGNOFF FAIL or ERROR (SIGNOFF OPEN: every failure is pending)
-signoff: $(COSIM) build/vgs_devices.spice
+# the whole sign-off, both configurations: the drawn pair alone, then the whole circuit; fails
+# on SIGNOFF FAIL or ERROR in either (SIGNOFF OPEN: every failure is pending)
+verdict = tail -n 1 $(1) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+signoff: $(COSIM) build/vgs_devices.spice $(LAYOUT)
 	mkdir -p build
+	rp=0; signoff run signoff/gaybo_switch_pair.toml 2>&1 | tee build/signoff_switch_pair.log || rp=$$?; \
 	rc=0; signoff run signoff/gaybo.toml 2>&1 | tee build/signoff.log || rc=$$?; \
 	echo "---- signoff/pending (rows not met or not built yet)"; cat signoff/pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' && [ $$rc -eq 0 ]
+	echo "---- verdicts"; \
+	echo "signoff/gaybo_switch_pair.toml: $$(tail -n 1 build/signoff_switch_pair.log)"; \
+	echo "signoff/gaybo.toml: $$(tail -n 1 build/signoff.log)"; \
+	$(call verdict,build/signoff_switch_pair.log) && [ $$rp -eq 0 ] && \
+	$(call verdict,build/signoff.log) && [ $$rc -eq 0 ]
 
 test: meas-tests signoff
 
