@@ -1,6 +1,6 @@
 th_ready: ready after reset release with a full-scale input, power-up and bias start-up included, FSM in the loop (rows th_ready, no_early_valid, first_valid)
 * vdd ramps 0 -> {vdd} in 100 ns and the 10 uA reference starts with it; rst_n is held low
-* until 300 ns and released while the bias is still starting (design review, finding 7).
+* until 300 ns and released while the bias is still starting.
 * test = 0: the product's search runs with the full-scale 4.84375 MHz input on from the start.
 * Prints t_ready_us (ready's rise less the release at 0.3 us), valid_before_cal (1 if ready
 * is ever high while rst_n is low or cal is high, or rises less than one period after cal
@@ -29,7 +29,7 @@ cln outn 0 2p
 .control
 save v(vdd) v(ready) v(rst_n) v(x1.cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(outp) v(outn) v(ph1) v(ph2) $vgs_nodes
 run
-* vgs through power-up and calibration (second plan review, case 3): S4 closes across railed
+* vgs through power-up and calibration: S4 closes across railed
 * outputs at every trial; meas/pick.tcl prints vgs_max_v and the device that sets it
 echo "" > vgs.txt
 let i = 1
