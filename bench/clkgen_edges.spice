@@ -1,8 +1,10 @@
 * clkgen_edges: gaybo_clkgen edge order and delays at 10 MHz, supply current, and the cal / ota_rst / cmp_en modes
 * ph1 high 0..48 ns, ph2 high 49..98 ns (200 ps edges). cal = 0 for 6 cycles (edges read in the
 * 2nd, current over cycles 2-6), then cal rises mid-ph1 at 620 ns, ota_rst for the cycle at
-* 700 ns, cmp_en for the cycle at 800 ns, and cal falls with ph1's rising edge at 1000 ns.
-* Loads: the gate capacitances of the switches each output drives, as capacitors.
+* 700 ns (S1 tracks in its ph2), cmp_en for the cycle at 800 ns, and cal falls with ph1's
+* rising edge at 1000 ns.
+* Loads: the gate capacitances of the switches each output drives, as capacitors (channel
+* W L Cox at 8.4 fF/um2 plus 0.27 fF/um overlap a side); the routes are in the block.
 vdd vdd 0 {vdd}
 vph1 ph1 0 pulse(0 {vdd} 0 0.2n 0.2n 47.6n 100n)
 vph2 ph2 0 pulse(0 {vdd} 48.8n 0.2n 0.2n 49n 100n)
@@ -10,19 +12,19 @@ vcal cal 0 pwl(0 0 620n 0 620.2n {vdd} 1000n {vdd} 1000.2n 0)
 vrst ota_rst 0 pwl(0 0 700.3n 0 700.5n {vdd} 800.3n {vdd} 800.5n 0)
 ven cmp_en 0 pwl(0 0 800.3n 0 800.5n {vdd} 900.3n {vdd} 900.5n 0)
 xdut vdd 0 ph1 ph2 cal ota_rst cmp_en s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk gaybo_clkgen
-cl_s1 s1 0 50f
-cl_s1b s1b 0 50f
-cl_bh bhold 0 50f
-cl_p1e p1e 0 40f
-cl_p2 p2 0 40f
-cl_p2b p2b 0 140f
-cl_s4 s4 0 20f
-cl_s4b s4b 0 40f
-cl_c1 c1 0 100f
-cl_c1b c1b 0 100f
-cl_c2 c2 0 100f
-cl_c2b c2b 0 100f
-cl_ck cmpclk 0 20f
+cl_s1 s1 0 25f
+cl_s1b s1b 0 30f
+cl_bh bhold 0 4f
+cl_p1e p1e 0 22f
+cl_p2 p2 0 110f
+cl_p2b p2b 0 420f
+cl_s4 s4 0 18f
+cl_s4b s4b 0 70f
+cl_c1 c1 0 3f
+cl_c1b c1b 0 12f
+cl_c2 c2 0 3f
+cl_c2b c2b 0 12f
+cl_ck cmpclk 0 18f
 .tran 2p 1100n 0 20p
 .save v(vdd) i(vdd) v(ph1) v(ph2) v(s1) v(s1b) v(bhold) v(p1e) v(p2) v(p2b) v(s4) v(s4b) v(c1) v(c1b) v(c2) v(c2b) v(cmpclk)
 .control
@@ -67,10 +69,15 @@ let idd_ua = -1e6*iavg
 meas tran ts1_fc when v(s1)=$&vh fall=1 from=615n to=630n
 meas tran tbh_rc when v(bhold)=$&vh rise=1 from=615n to=630n
 let cal_bhold_minus_s1_ns = 1e9*(tbh_rc - ts1_fc)
-* --- levels during cal: p1e high, s1 low, bhold high, p2 low, s4 = ota_rst, cmpclk = ph2 AND cmp_en
+* --- levels during cal: p1e high, s1 = ph2 AND ota_rst with bhold its complement, p2 low,
+* s4 = ota_rst, cmpclk = ph2 AND cmp_en
 meas tran p1e_min min v(p1e) from=625n to=995n
-meas tran s1_max max v(s1) from=625n to=995n
-meas tran bh_min min v(bhold) from=625n to=995n
+meas tran s1_max max v(s1) from=625n to=745n
+meas tran s1_max_c max v(s1) from=800n to=995n
+meas tran s1_min_b min v(s1) from=752n to=796n
+meas tran bh_min min v(bhold) from=625n to=745n
+meas tran bh_min_c min v(bhold) from=803n to=995n
+meas tran bh_max_b max v(bhold) from=752n to=796n
 meas tran p2_max max v(p2) from=625n to=995n
 meas tran s4_max_a max v(s4) from=650n to=695n
 meas tran s4_min_b min v(s4) from=702n to=798n
@@ -80,7 +87,14 @@ meas tran ck_min_b min v(cmpclk) from=851n to=896n
 meas tran ck_max_c max v(cmpclk) from=900n to=1100n
 let v9 = 0.9*vh*2
 let v1 = 0.1*vh*2
-let cal_logic_ok = (p1e_min gt v9)*(s1_max lt v1)*(bh_min gt v9)*(p2_max lt v1)*(s4_max_a lt v1)*(s4_min_b gt v9)*(s4_max_c lt v1)*(ck_max_a lt v1)*(ck_min_b gt v9)*(ck_max_c lt v1)
+let cal_logic_ok = (p1e_min gt v9)*(s1_max lt v1)*(s1_max_c lt v1)*(s1_min_b gt v9)*(bh_min gt v9)*(bh_min_c gt v9)*(bh_max_b lt v1)*(p2_max lt v1)*(s4_max_a lt v1)*(s4_min_b gt v9)*(s4_max_c lt v1)*(ck_max_a lt v1)*(ck_min_b gt v9)*(ck_max_c lt v1)
+* --- track in cal (ph2 of the ota_rst cycle): bhold falls before s1 rises, rises >= 1 ns after s1 falls
+meas tran tbh_fk when v(bhold)=$&vh fall=1 from=745n to=755n
+meas tran ts1_rk when v(s1)=$&vh rise=1 from=745n to=755n
+meas tran ts1_fk when v(s1)=$&vh fall=1 from=795n to=805n
+meas tran tbh_rk when v(bhold)=$&vh rise=1 from=795n to=805n
+let cal_s1r_minus_bholdf_ns = 1e9*(ts1_rk - tbh_fk)
+let cal_bholdr_minus_s1f_ns = 1e9*(tbh_rk - ts1_fk)
 * --- cal leaves with ph1's rising edge at 1000 ns: bhold falls no later than s1 rises
 meas tran tbh_fx when v(bhold)=$&vh fall=1 from=995n to=1010n
 meas tran ts1_rx when v(s1)=$&vh rise=1 from=995n to=1010n
@@ -100,6 +114,8 @@ echo "p1er_minus_p2bf_ns = $&p1er_minus_p2bf_ns"
 echo "idd_ua = $&idd_ua"
 echo "cal_bhold_minus_s1_ns = $&cal_bhold_minus_s1_ns"
 echo "cal_logic_ok = $&cal_logic_ok"
+echo "cal_s1r_minus_bholdf_ns = $&cal_s1r_minus_bholdf_ns"
+echo "cal_bholdr_minus_s1f_ns = $&cal_bholdr_minus_s1f_ns"
 echo "exit_s1r_minus_bholdf_ns = $&exit_s1r_minus_bholdf_ns"
 .endc
 .end
