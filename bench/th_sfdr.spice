@@ -2,8 +2,8 @@ th_sfdr: whole circuit, full-scale 4.84375 MHz at 10 MS/s, 64 held samples (rows
 * From the operating point with test = 1 (code 32, no search: cal falls after the reset
 * synchroniser), then the 64 held values from the first hold after ready (2.7 us), each read
 * 1 ns before its hold ends; no record is written unless ready is high through all of them.
-* Values before ready are not valid: vcmi recovers from cal's end by about 0.77 a cycle
-* (ss_hot), and the sampling instant moves 0.94 ps per mV of vcmi.
+* The sampling instant moves 0.94 ps per mV of vcmi, so samples taken while vcmi settles
+* after start-up are not valid ones.
 * Prints (through meas/sfdr.tcl and meas/pick.tcl) sfdr_db, hd2_db, hd3_db and vgs_max_v, the
 * largest gate-source or gate-drain voltage over S1 (main switch, body devices, bootstrap
 * devices), S2, S2x, S3 and S4, with the device that sets it.

@@ -113,6 +113,31 @@ was made, and are named by bench). Newest blocks first within each section.
    inverter before calb reached bhold's. Fix: s1 fed from cal through two inverters (cald).
    Run: clkgen_edges at ff_hot.
 
+6. **The first samples flagged ready were wrong**: the first valid sample erred by 1.06 mV at
+   tt and 5.06 mV at ss_cold against a sine fitted to the next 32. Cause: cal gated S1's clock,
+   so B floated through calibration and the clock doubler never pumped; the first tracks
+   barely conducted and then kicked vcmi. Fix: in calibration S1 tracks in ph2 of every
+   ota_rst cycle, while S4 shorts the OTA outputs: 0.067 mV at tt, 0.119 mV at ss_cold. Run:
+   th_ready (first_err_mv) at tt and ss_cold.
+7. **S1 clocked through all of calibration moved the trim by one code** with a live input (44
+   against 45 at tt, 46 against 47 at ss_cold). Cause: B's steps reach the open-loop OTA
+   through the sampling capacitors during its integration. Not kept. Run: th_ready_trim with
+   the input on.
+8. **s1 dipped 80 mV below vss at ph1's rise** (1.983 V gate-source at tt, 1.9 V, -40 C).
+   Cause: ph1b's fast fall coupled into s1 through the AOI's series nfet. Fix: ph1b's nfet
+   0.42 um; its rising edge, which sets the sampling instant, is unchanged. Run: th_sfdr at
+   tt, 1.9 V, -40 C.
+9. **kp rose 66-74 mV over vdd at the first s1 edge after calibration** (xm8 at 1.974 V).
+   Cause: a steep s1 rise. Fix: s1's pull-up p 3, a 0.25 ns rise. Run: th_ready at tt, 1.9 V,
+   -40 C.
+10. **bhold overshot vdd by 48-56 mV** from the ph1, ph2 and calb edges on the transistors at
+    its output side. Fix: ph1 and ph2 at the vss ends of bhold's stacks, and calb rises slowly.
+    Buffering bhold made it worse (1.994 V), because it drives only ~4 fF of gate and any
+    output stage lifts it ~90 mV. Run: th_ready at tt, 1.9 V, -40 C.
+11. **The s1 to p1e gap cannot hold 0.3-0.5 ns at both ends** with the wire loads: 0.283 ns at
+    ff_hot, 0.500 ns at ss_hot. S1 itself opens later than s1's edge, so the order holds.
+    Run: clkgen_edges at tt, ff_hot and ss_hot.
+
 ## Measurements and benches
 1. **sfdr.tcl refused a clean record** ("does not match the spectrum"). Cause: the check's DFT
    scaled the N/2 bin by 1/N; ngspice's fft scales it by 2/N like every other bin. Fix: 2/N for
