@@ -8,9 +8,8 @@ th_offset: held-output offset with the inputs shorted, after the product's own t
 * (Two runs in one session do not serve: d_cosim keeps the FSM's state across reset, and a
 * bridge whose input makes no new event leaves its output at 0 in the second run.)
 * The held values are read 1 ns before each hold ends; offset is their largest magnitude
-* (meas/offset.tcl), so a code run to either end fails (second plan review, case 1).
-* Inputs shorted at 0.9 V through 200 ohm each. The search is the product's own, in d_cosim
-* (design review, finding 3).
+* (meas/offset.tcl), so an offset of either sign counts.
+* Inputs shorted at 0.9 V through 200 ohm each. The search is the product's own, in d_cosim.
 .include bench/gaybo_stim.spice
 .include spice/gaybo_th.spice
 .model gaybo_fsm d_cosim simulation="$ROOT/build/cosim/gaybo_cal_fsm_cosim.so" delay=100p

@@ -33,7 +33,7 @@ was made, and are named by bench). Newest blocks first within each section.
    slowly and let s1's edge lift kp. Fix: m6 widened to 3/0.15: 79.5 dBc and 1.937 V (the
    voltage still over the 1.90 V budget, under the 1.98 V limit). Run: switch_sfdr at ff_hot.
 7. **The first edges after power-up and calibration overstressed the clock doubler**
-   (second plan review, case 3, found by th_ready's vgs_max_v: 2.47 V on xmq2 at tt, 2.65 V at
+   (found by th_ready's vgs_max_v through power-up and calibration: 2.47 V on xmq2 at tt, 2.65 V at
    ff_hot; the top-plate chargers xmcpp/xmcpn 2.05-2.06 V). Cause: the doubler capacitors'
    driven plates (s1b, s1) rise with vdd at power-up, so the caps never charge; ck2 sits near
    vdd through calibration and the boost caps only reach ck2 - Vt; at the first track edge ck2
@@ -97,7 +97,7 @@ was made, and are named by bench). Newest blocks first within each section.
 ## Comparator, bias, clock generator
 1. **The comparator kept its last decision** (polarity_ok = 0 against +5 mV). Cause: a NAND SR
    latch hung on the StrongARM's outputs loaded them unequally with the state it held. Fix:
-   equal inverters on both outputs, then a NOR SR latch (the plan said NAND). Run: cmp_decide
+   equal inverters on both outputs, then a NOR SR latch in place of the NAND first drawn. Run: cmp_decide
    at tt, first version.
 2. **Comparator slow at low common mode**: 8.2 ns at 0.6 V (tt), no decision at ss_cold. Cause:
    standard-Vt input pair too close to the CM. Fix: nfet_01v8_lvt pair (1.4 / 4.9 ns). Run:
