@@ -1,8 +1,8 @@
 GAYBO design review
 ===================
 
-The plan was reviewed before any circuit was drawn, and the first cut of the whole circuit
-was reviewed again on its netlists and waveforms. Each failing case below was worked through
+The design was reviewed before any circuit was drawn, and again on the first cut of the
+whole circuit, its netlists and waveforms. Each failing case below was worked through
 or run, and each stays covered by a row, a bench or a test. Figures are in the README's
 results table, from the CI run named there.
 
@@ -86,14 +86,20 @@ results table, from the CI run named there.
        next one kicked vcmi by +150 mV. With a full-scale 4.84 MHz input the first flagged
        samples erred by up to 4.7 mV at ss_cold.
      - serious
-     - CASE_FIRST_VALID_FIX
+     - In calibration S1 tracks in ph2 of every cycle in which S4 shorts the OTA outputs, so
+       B follows the input and the doubler keeps pumping without disturbing the open-loop
+       integration. Clocking S1 through all of calibration was tried and moved the trim by
+       one code with a live input.
      - row first_valid (first 8 valid samples against a sine fitted to the next 32, within
        1 mV, every corner)
    * - Gate voltage above 1.98 V inside the specified range: 1.982-1.989 V at 1.9 V, -40 C
        on every process, at the first s1 edge after calibration (xm8p/xm8n gate to drain) and
        from s1's dip below vss (xm6p).
      - serious
-     - CASE_VGS_FIX
+     - The clock generator's edges are shaped at their causes: ph1b's nfet is small, so its
+       fall no longer couples s1 below vss; s1 rises in ~0.25 ns, so kp no longer overshoots;
+       ph1 and ph2 drive the vss ends of bhold's stacks and calb rises slowly. In the drawn
+       pair a supply track runs between every two clock tracks.
      - rows vgs_max_1v9_cold and vgs_max_cal_1v9_cold (tt and ff_hot at 1.9 V, -40 C); sf
        and fs in the crossing table of doc/datasheet.md
    * - The schematics carried no estimated wire loads.
@@ -111,5 +117,10 @@ results table, from the CI run named there.
    * - The worst spur at ss_hot sat at fs/2 (bin 32, bin 30 next), no harmonic of the input,
        and the spectrum read a tone at fs/2 at twice its amplitude.
      - moderate
-     - CASE_FS2_FIX Bin N/2 is scaled by 1/N.
+     - Nothing in the circuit alternates. The record began before ready, while vcmi still
+       settled from start-up, and the sampling instant moves 0.94 ps per mV of vcmi, so a
+       decaying timing error times the slope of a 31/64 fs input put tones at bins 29, 30
+       and 32. With the input removed no alternating term is left. th_sfdr now records the
+       64 holds after ready and writes no record unless ready is high through them. A model
+       needs no fs/2 term in steady state. Bin N/2 is scaled by 1/N.
      - th_sfdr at ss_hot; measurement test half (a known tone at fs/2)
