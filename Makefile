@@ -49,7 +49,7 @@ $(PY):
 	$(PY) -m pip install -q matplotlib numpy
 
 # the main job: th_sfdr at tt through signoff, its SFDR, and doc/plots/th_sfdr_tt.png
-main: $(COSIM) $(PY)
+main: $(COSIM) $(LAYOUT) $(PY)
 	signoff sim signoff/gaybo.toml th_sfdr --corner tt | tee build/th_sfdr_tt.log
 	sfdr=$$(sed -n 's/^th_sfdr tt:.*sfdr_db=\([-0-9.]*\).*/\1/p' build/th_sfdr_tt.log); test -n "$$sfdr"; \
 	$(PY) doc/plot_spectrum.py build/signoff/gaybo.sim.th_sfdr/spec/th_sfdr/tt/th_sfdr \

@@ -19,72 +19,87 @@ whole-circuit transient through ngspice's d_cosim with Verilator.
                              Cs- 2 pF  +-- S2- (p1e) -- vcmi
  S2x: T+ to T- (p1e)       S4: outp to outn ((ph1 and not cal) or ota_rst), rail-driven lvt gate
  outp/outn -- StrongARM (ph2 and cmp_en) -- cmp -- cal FSM (rtl/, d_cosim) -- trim[5:0], cal, ota_rst, ready
- ph1, ph2 -- clock generator -- p1e, s1/s1b (S1, 0.3-0.5 ns after p1e), bhold (S1's body), p2, s4, CMFB clocks
+ ph1, ph2 -- clock generator -- p1e, s1/s1b (S1 just after p1e), bhold (S1's wells), p2, s4, CMFB clocks
  ibias 10 uA -- bias -- OTA bias currents; vcmi and vocm from a res_high_po divider with MIM decoupling
 ```
 
-Files: `spice/` one block a file (`gaybo_th.spice` is the top, wiring only, with the hold-stage
-switches and the FSM's bridges), `rtl/` the FSM, its d_cosim wrapper and its RTL bench,
-`bench/` the decks and command benches, `meas/` the Tcl measurements and their tests,
-`signoff/` the sign-off configuration, `doc/` the datasheet, failures and review table.
+Files: `spice/` one block a file (`gaybo_th.spice` is the top, with the hold-stage switches
+and the FSM's bridges; `gaybo_switch_well.spice` holds the junctions of the drawn pair's
+isolated wells), `layout/` the Magic script that draws the switch pair, `rtl/` the FSM, its
+d_cosim wrapper and its RTL bench, `bench/` the decks and command benches, `meas/` the Tcl
+measurements and their tests, `tests/cases/` the test inputs and the planted faults,
+`signoff/` the two sign-off configurations, `doc/` the datasheet, the review table and the
+failure notes.
 
 ## Results
 
-Figures from `signoff sim signoff/gaybo.toml BENCH --corner C` on 2026-12-24, one run a bench
-and corner, with the netlists of this commit: every analog block as transistors (schematic: the
-switch pair is not drawn yet), the FSM in d_cosim. `make test` (CI) repeats every bench that a
-row uses through `signoff run` (a clean-clone run gave the same figures to the digit); its verdict
-is the sign-off, not this table. The block benches (ota_ac, ota_cmfb_tran, ota_noise,
-cmp_decide, bias_startup, clkgen_edges, hold_ron) feed the datasheet and run through `signoff
-sim` only: no row uses them.
+Figures from the CI run of commit 3a120a4 on a clean clone (2026-12-25, `.ci/run`, 8 cores):
+`signoff run signoff/gaybo.toml` and `signoff run signoff/gaybo_switch_pair.toml` through
+`make test`. The switch pair is drawn and simulated as Magic's C-only extraction (extracted),
+with its well junctions beside it as a schematic; every other block is a transistor-level
+schematic, and the FSM runs in d_cosim. The verdict of the two runs is the sign-off, not this
+table.
 
-| row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | status |
+| row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | view | status |
+|---|---|---|---|---|---|---|---|---|
+| switch_sfdr | SFDR of the pair alone, 2 pF a side (switch_sfdr) | >= 72 dBc | 79.73 | 83.65 | 82.41 | 79.34 | extracted | met |
+| th_sfdr | whole-circuit SFDR, held output (th_sfdr) | >= 62 dBc | 102.6 | 102.6 | 84.78 | 95.14 | extracted pair | met |
+| th_sfdr_tt | the same at tt alone | >= 62 dBc | 102.6 | | | | extracted pair | met |
+| vgs_max | largest gate-source or gate-drain, sampling path (th_sfdr) | <= 1.98 V | 1.822 | 1.745 | 1.720 | 1.922 | extracted pair | met |
+| th_settle | error 40 ns into hold after a full-scale step (th_step) | <= 1.0 mV | 0.011 | 0.008 | 0.062 | 0.014 | extracted pair | met |
+| th_offset | held offset after trim, worst of 16 mismatch samples (th_offset) | <= 1.5 mV | 0.509 | 0.436 | 0.532 | 0.655 | extracted pair | met |
+| th_offset_pre | held offset at code 32, worst of 16 (th_offset) | printed | 4.48 | 3.89 | 4.65 | 4.88 | extracted pair | printed (stretch) |
+| trim_span | trim span, input-referred, smaller side (trim_span) | >= 20 mV | 24.63 | 21.06 | 26.45 | 27.60 | schematic | met |
+| th_ready | ready after reset release, power-up included (th_ready) | <= 10 us | 7.40 | 7.40 | 7.40 | 7.40 | extracted pair | met |
+| no_early_valid | samples flagged valid before calibration ends (th_ready) | <= 0 | 0 | 0 | 0 | 0 | extracted pair | met |
+| no_wrap | trim code wraps, RTL bench, three random starts (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
+| th_noise | output noise in hold, sampled kT/C plus OTA, at 85 C (th_noise) | <= 180 uV | 148.2 | 143.7 | 143.7 | 155.0 | schematic | met |
+| th_idd | supply current at 10 MS/s, reference included (th_supply) | <= 1.1 mA | 0.492 | | | | extracted pair | met |
+| hold_pm | phase margin of the hold loop (ota_ac) | >= 60 deg | 72.2 | 69.1 | 72.3 | 73.8 | schematic | met |
+| cmfb_settle | output CM against vocm 2 us after power-up (ota_cmfb_tran) | -20 .. 20 mV | 0.25 | -0.12 | 10.68 | 0.10 | schematic | met |
+| fsm_bench | failures in the FSM's RTL bench (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
+| model_match | model SFDR against the whole circuit | <= 3 dB | | | | | model | pending: the model is not built yet |
+| model_sfdr | model SFDR at tt (stretch) | >= 70 dBc | | | | | model | pending: the model is not built yet |
+| fsm_reset, fsm_routed, fsm_slack_slow, fsm_slack_fast | the FSM's reset test and routed flow | | | | | | logic | pending: not built yet |
+
+Rows of the project's own, in signoff/gaybo.toml:
+
+| row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | view |
 |---|---|---|---|---|---|---|---|
-| switch_sfdr | SFDR of the pair, 2 pF a side (switch_sfdr) | >= 72 dBc | 80.8 | 83.4 | 83.5 | 80.0 | met on the schematic; pending until the pair is drawn and extracted |
-| th_sfdr | whole-circuit SFDR, held output (th_sfdr) | >= 62 dBc | 95.4 | 82.6 | 70.1 | 99.5 | met on the schematic; pending until the pair is drawn and extracted |
-| th_sfdr_tt (project) | the same at tt | >= 62 dBc | 95.4 | | | | met |
-| vgs_max | largest gate-source or gate-drain, sampling path (th_sfdr) | <= 1.98 V | 1.876 | 1.794 | 1.774 | 1.954 | met (ff_hot: xm8n of the pair, kn to gn) |
-| th_settle | error 40 ns into hold after a full-scale step (th_step) | <= 1.0 mV | 0.006 | 0.011 | 0.217 | 0.023 | met |
-| th_offset | held offset after trim, worst of 16 mismatch samples (th_offset) | <= 1.5 mV | 0.550 | 0.398 | 0.728 | 0.682 | met |
-| th_offset_pre | held offset at code 32, worst of 16 (th_offset) | printed | 4.02 | 3.56 | 4.01 | 4.37 | printed (stretch) |
-| trim_span | trim span, input-referred, smaller side (trim_span) | >= 20 mV | 24.6 | 21.1 | 26.5 | 27.6 | met |
-| th_ready | ready after reset release, power-up included (th_ready) | <= 10 us | 7.40 | 7.40 | 7.40 | 7.40 | met |
-| no_early_valid | samples flagged valid before calibration ends (th_ready) | <= 0 | 0 | 0 | 0 | 0 | met |
-| no_wrap | trim code wraps, RTL bench, three random starts (fsm) | <= 0 | 0 (no corner) | | | | met |
-| th_noise | output noise in hold, sampled kT/C plus OTA, at 85 C (th_noise) | <= 180 uV | 149.1 | 144.4 | 144.4 | 155.9 | met |
-| th_idd | supply current at 10 MS/s, reference included (th_supply) | <= 1.1 mA | 0.486 | | | | met |
-| th_trim_powerup (project) | held offset after calibrating from power-up, +/-10 mV OTA offset inserted (th_ready_trim) | <= 1.5 mV | 0.457 | 0.262 | 0.302 | 0.365 | met |
-| vgs_max_cal (project) | largest gate-source or gate-drain through power-up and calibration (th_ready) | <= 1.98 V | 1.876 | 1.799 | 1.774 | 1.969 | met (ff_hot: xm8p of the pair, gate to drain) |
-| model_match | model SFDR against the whole circuit | <= 3 dB | | | | | pending: the model is not built yet |
-| model_sfdr | model SFDR at tt (stretch) | >= 70 dBc | | | | | pending: the model is not built yet |
+| first_valid | first 8 valid samples against a sine fitted to the next 32, full-scale input through calibration (th_ready) | <= 1.0 mV | 0.067 | 0.117 | 0.119 | 0.038 | extracted pair |
+| th_trim_powerup | held offset after calibrating from power-up, +/-10 mV OTA offset inserted (th_ready_trim) | <= 1.5 mV | 0.403 | 0.132 | 0.242 | 0.328 | extracted pair |
+| vgs_max_cal | largest gate-source or gate-drain through power-up and calibration (th_ready) | <= 1.98 V | 1.823 | 1.745 | 1.722 | 1.922 | extracted pair |
+| vgs_max_1v9_cold | vgs_max at 1.9 V, -40 C (th_sfdr) | <= 1.98 V | 1.925 | | | 1.923 (ff) | extracted pair |
+| vgs_max_cal_1v9_cold | vgs_max_cal at 1.9 V, -40 C (th_ready) | <= 1.98 V | 1.926 | | | 1.925 (ff) | extracted pair |
+| switch_sfdr_mismatch | switch_sfdr, worst of 8 mismatch samples (switch_sfdr) | >= 72 dBc | 79.57 | | | | extracted |
+| th_sfdr_mismatch | th_sfdr, worst of 4 mismatch samples (th_sfdr) | >= 62 dBc | 100.28 | | | | extracted pair |
+| trim_span_mismatch | trim_span, worst of 8 mismatch samples (trim_span) | >= 20 mV | 24.34 | | | | schematic |
 
-The open items, each with its reason, are in `signoff/pending`, which `make test` prints.
-Design failures met on the way are in `doc/failures.md`; the review table, each failing
-case with its fix and the run that covers it, is `doc/design_review.rst`; the datasheet is `doc/datasheet.md`.
+The mismatch rows of the switch pair and the trim span run at every corner since the CI run
+above; that run held them at tt alone. The drawn pair's own configuration signs off with zero
+DRC errors, an LVS match (42 devices), an area of 3616 um2 (70.9 x 50.2 um) and two planted
+faults caught (a via left out of the drawing, caught by LVS; the well junctions reversed,
+caught by switch_sfdr). The open items, each with its reason, are in `signoff/pending`, which
+`make test` prints. The datasheet is `doc/datasheet.md`; the review table, each failing case
+with its fix and the run that covers it, is `doc/design_review.rst`; design failures met on
+the way are in `doc/failures.md`.
 
-### Simulation time (design review, finding 6)
-
-Whole-circuit transient on one thread, measured from the runs above: th_sfdr (reltol 1e-4,
-0.5 ns largest step, needed for the 64 held samples) 154 s for 7.2 us simulated, 21 s per us;
-th_offset (reltol 1e-4, 1 ns step) about 91 s for its two runs (9 us), 10 s per us. The plan's
-bound is 20 s per us: th_sfdr is 7 % over it, at a cost of 4 runs; th_offset, which is 64
-samples of two runs, is within it. All whole-circuit benches at all corners, th_offset's 64
-samples included, took 25 minutes of wall time on 8 cores when started together.
-A clean-clone `.ci/run` of commit 77fbef3 (2026-12-24, 8 cores, empty HOME, with a copy of shared/
-beside it) took 18.6 minutes of wall time, 1115 s of it in `make test`, and ended on SIGNOFF OPEN;
-its figures were those of the table to the digit.
+The CI run took 17.2 minutes of wall time and 114.9 CPU-minutes for `make test` on 8 cores;
+`.ci/run` prints both. signoff/gaybo_switch_pair.toml ended SIGNOFF PASS and
+signoff/gaybo.toml SIGNOFF OPEN, every open item on the pending list.
 
 ## Use
 
-On a fresh machine of this kind (Debian, with ngspice 45, Verilator, Tcl and the SKY130 kit in
-`$PDK_ROOT`), two commands do all the set-up:
+On a fresh machine of this kind (Debian, with ngspice 45, Verilator, Magic, Tcl and the SKY130
+kit in `$PDK_ROOT`), two commands do all the set-up:
 
     make         # the main job: the whole circuit at tt (th_sfdr), its SFDR, doc/plots/th_sfdr_tt.png
-    make test    # the measurement tests, then `signoff run signoff/gaybo.toml`; prints signoff/pending
+    make test    # the measurement tests, then both sign-off configurations; prints signoff/pending
 
-`make` builds the FSM's d_cosim library into `build/cosim` (Verilator through `ngspice vlnggen`)
-and installs matplotlib from PyPI into `build/venv` for the plot. `.ci/run` installs the Debian
-packages it uses and calls `make test`.
+`make` builds the FSM's d_cosim library into `build/cosim` (Verilator through `ngspice vlnggen`),
+draws the switch pair into `build/layout` (Magic) and installs matplotlib from PyPI into
+`build/venv` for the plot. `make layout` also redraws the pair's picture. `.ci/run` installs
+the Debian packages it uses and calls `make test`.
 
 GAYBO needs the tool `signoff` (the project's sign-off command, on PATH). Only `SIGNOFF PASS` on
 its last line is signed off; `SIGNOFF OPEN` means that every failure is on `signoff/pending`,

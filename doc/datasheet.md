@@ -52,7 +52,26 @@ sample.
 
 ## Key parameters
 
-CASE_KEY_PARAMETERS
+Min, typical (tt) and max over the four corners of the specification, from the CI run of
+commit 3a120a4 named in the README. "Extracted pair" means the switch pair as Magic's C-only
+extraction with every other block as a schematic.
+
+| parameter | min | typ | max | limit | view, bench |
+|---|---|---|---|---|---|
+| SFDR, whole circuit, 4.84 MHz full scale | 84.8 dBc (ss_hot) | 102.6 dBc | 102.6 dBc | >= 62 dBc | extracted pair, th_sfdr |
+| SFDR, switch pair alone, 2 pF a side | 79.3 dBc (ff_hot) | 79.7 dBc | 83.7 dBc | >= 72 dBc | extracted, switch_sfdr |
+| settling error 40 ns into hold, full-scale step | 0.008 mV | 0.011 mV | 0.062 mV (ss_hot) | <= 1 mV | extracted pair, th_step |
+| held offset after trim, 16 mismatch samples a corner | 0.004 mV | | 0.655 mV (ff_hot) | <= 1.5 mV | extracted pair, th_offset |
+| held offset before trim, same samples | 0.016 mV | | 4.88 mV | printed | extracted pair, th_offset |
+| first 8 valid samples after calibration | 0.038 mV | 0.067 mV | 0.119 mV (ss_hot) | <= 1 mV (project) | extracted pair, th_ready |
+| trim span, input-referred, smaller side | 21.06 mV (ss_cold) | 24.63 mV | 27.60 mV | >= 20 mV | schematic, trim_span |
+| ready after reset release | 7.40 us | 7.40 us | 7.40 us | <= 10 us | extracted pair, th_ready |
+| output noise in hold at 85 C (estimate from .noise) | 143.7 uV | 148.2 uV | 155.0 uV (ff_hot) | <= 180 uV | schematic, th_noise |
+| supply current at 10 MS/s | | 0.492 mA | | <= 1.1 mA | extracted pair, th_supply |
+| largest gate voltage, sampling path | 1.720 V | 1.822 V | 1.922 V (ff_hot) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
+| largest gate voltage at 1.9 V, -40 C | | 1.925 V | 1.939 V (sf) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
+| hold-loop phase margin | 69.1 deg (ss_cold) | 72.2 deg | 73.8 deg | >= 60 deg | schematic, ota_ac |
+| switch pair area | | 3616 um2 | | | drawn, 70.9 x 50.2 um |
 
 ## Curves
 
@@ -65,7 +84,20 @@ Spectrum of the 64 held samples of the whole circuit at tt with a full-scale 4.8
 
 Each block was sized to the budget below. Figures are from its block bench at tt unless named.
 
-CASE_BLOCK_TABLE
+| block | budget | measured | run |
+|---|---|---|---|
+| switch pair | SFDR >= 78 dBc, Ron <= 50 ohm, gate voltage <= 1.95 V | 79.7 dBc (79.3 at ff_hot), 39 ohm, 1.922 V at ff_hot | switch_sfdr (extracted), CI run; the pair's Ron deck |
+| OTA | A0 >= 70 dB, >= 60 dB at +/-0.6 V; GBW >= 60 MHz; PM >= 60 deg; <= 0.5 mA | 72.2 dB, 67.9 dB; 68.6 MHz; 72 deg; 0.41 mA | ota_ac |
+| OTA noise in hold | <= 140 uV | 132 uV (85 C, in the whole circuit) | th_noise |
+| CMFB | CM within 20 mV of vocm 2 us after power-up | 0.25 mV | ota_cmfb_tran |
+| trim DAC | span +/-21-26 mV, DNL <= 0.25 LSB, <= 40 uA | 24.6 mV, 0.010 LSB | trim_span |
+| comparator | resolves 5 mV in < 5 ns, no idle current | 0.37 ns, 5 nA idle (leakage) | cmp_decide |
+| bias | up within 2 us, <= 100 uA | 0.78 us, 45 uA (reference included) | bias_startup |
+| clock generator | S1 0.3-0.5 ns after p1e, bhold >= 1 ns after s1, <= 50 uA | 0.37 ns (0.28 at ff_hot, 0.50 at ss_hot), 1.61 ns, 21.5 uA | clkgen_edges at tt, ff_hot, ss_hot |
+| hold-stage switches at ss_cold | S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm | 276, 580, 836 ohm | hold_ron at ss_cold |
+
+The clock generator misses the lower end of its gap budget at ff_hot by 17 ps. The order
+still holds there, because S1 itself opens later than s1's edge.
 
 The OTA's closed-loop thermal noise is kT/(beta CL) times the excess 1 + (noise conductance of
 sinks, top sources and cascodes) / (that of the input pair), and the pair's gm cancels. So the
@@ -79,7 +111,8 @@ gm/(2 pi 2.5 pF), about 69 MHz at tt.
 
 The four corners of the specification leave out some crossings of its ranges. Each block's
 shortest bench was run once at six of them with `signoff sim bench/crossings.toml BENCH
---corner C` (schematic).
+--corner C`, on the extracted pair where a bench holds it
+and on the schematic otherwise.
 
 | bench (block) | figure | ss 1.7 V -40 C, RC low | ff 1.7 V 85 C | ff 1.9 V -40 C | sf 1.9 V -40 C | fs 1.9 V -40 C | ff 1.9 V 85 C, RC high |
 |---|---|---|---|---|---|---|---|
@@ -90,20 +123,32 @@ shortest bench was run once at six of them with `signoff sim bench/crossings.tom
 | ota_ac (OTA) | GBW, MHz (budget 60) | 82.6 | 61.1 | 75.1 | 82.0 | 74.0 | 59.5 |
 | ota_cmfb_tran (CMFB) | CM error 2 us after power-up, mV (-20..20) | -3.3 | 7.0 | -7.9 | -5.1 | -13.0 | 6.3 |
 | trim_span (trim DAC) | span, mV (>= 20) | 21.06 | 27.71 | 22.04 | 20.87 | 22.50 | 27.60 |
-| cmp_decide (comparator) | decision, ns; polarity | 0.37; ok | 0.34; ok | 0.28; ok | 0.32; ok | 0.37; ok | 0.33; ok |
+| cmp_decide (comparator) | decision, ns; polarity | 0.51; ok | 0.34; ok | 0.28; ok | 0.32; ok | 0.37; ok | 0.30; ok |
 | bias_startup (bias) | start-up, us (budget 2) | 0.58 | 0.64 | 0.79 | 0.76 | 0.76 | 1.04 |
 | clkgen_edges (clock generator) | s1 after p1e, ns; bhold after s1, ns | 0.31; 1.66 | 0.31; 1.31 | 0.31; 1.41 | 0.32; 1.40 | 0.36; 1.64 | 0.43; 1.87 |
 | th_ready, th_sfdr (gate voltage) | vgs_max, V (<= 1.98) | | | 1.930, 1.926 | 1.939, 1.939 | 1.932, 1.929 | |
 
-Every row of the specification holds at these crossings. Two block budgets are missed, and
+Every row that these benches judge holds at these crossings. The longer whole-circuit benches
+(th_sfdr, th_offset, th_ready) were not run there, except for the gate voltage below. Two block budgets are missed, and
 no row follows them: the OTA's gain at full output swing at ff, 1.7 V, 85 C (59.4 dB against a
 60 dB budget) and its GBW at ff, 1.9 V, 85 C with high passives (59.5 MHz against 60 MHz).
 th_step's settling error stays below 0.07 mV at both. The trim span is tightest at sf, 1.9 V,
 -40 C: over eight mismatch samples it reads 20.61-21.06 mV (`--samples 8`). The gate-voltage
-figures at 1.9 V, -40 C are th_ready's and th_sfdr's, each at tt-1.9 V, -40 C as rows
-vgs_max_cal_1v9_cold and vgs_max_1v9_cold and at sf and fs through a configuration of the same
-kind; ss at 1.9 V, -40 C gave 1.932 V in th_ready.
+figures at 1.9 V, -40 C are th_ready's and th_sfdr's on the extracted pair. At tt and ff the
+same point is kept in CI as the rows vgs_max_cal_1v9_cold and vgs_max_1v9_cold. ss at 1.9 V,
+-40 C gave 1.932 V in th_ready.
 
 ## Mismatch
 
-CASE_MISMATCH
+Mismatch runs use fixed seeds (`--samples N` runs seeds 1..N). th_offset draws 16 samples at
+each corner, switch_sfdr and trim_span 8, th_sfdr 4 at tt.
+
+| row | samples | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|---|
+| th_offset (after trim) | 16 a corner | 0.022-0.509 mV | 0.004-0.436 mV | 0.006-0.532 mV | 0.015-0.655 mV | CI run |
+| switch_sfdr_mismatch | 8 | 79.57-79.99 dBc | | | | CI run |
+| th_sfdr_mismatch | 4 | 100.28-104.19 dBc | | | | CI run |
+| trim_span_mismatch | 8 | 24.34-24.87 mV | 20.80-21.27 mV | 26.17-26.69 mV | | CI run at tt; `signoff sim` at ss_cold and ss_hot |
+
+The trim span is the tightest of these. Its smallest value, 20.61 mV, came at sf, 1.9 V,
+-40 C over eight samples (see the crossings above).
