@@ -33,7 +33,7 @@ failure notes.
 
 ## Results
 
-Figures from the CI run of commit 3a120a4 on a clean clone (2026-12-25, `.ci/run`, 8 cores):
+Figures from the CI run of commit 24575cb on a clean clone (2026-12-25, `.ci/run`, 8 cores):
 `signoff run signoff/gaybo.toml` and `signoff run signoff/gaybo_switch_pair.toml` through
 `make test`. The switch pair is drawn and simulated as Magic's C-only extraction (extracted),
 with its well junctions beside it as a schematic; every other block is a transistor-level
@@ -71,12 +71,11 @@ Rows of the project's own, in signoff/gaybo.toml:
 | vgs_max_cal | largest gate-source or gate-drain through power-up and calibration (th_ready) | <= 1.98 V | 1.823 | 1.745 | 1.722 | 1.922 | extracted pair |
 | vgs_max_1v9_cold | vgs_max at 1.9 V, -40 C (th_sfdr) | <= 1.98 V | 1.925 | | | 1.923 (ff) | extracted pair |
 | vgs_max_cal_1v9_cold | vgs_max_cal at 1.9 V, -40 C (th_ready) | <= 1.98 V | 1.926 | | | 1.925 (ff) | extracted pair |
-| switch_sfdr_mismatch | switch_sfdr, worst of 8 mismatch samples (switch_sfdr) | >= 72 dBc | 79.57 | | | | extracted |
+| switch_sfdr_mismatch | switch_sfdr, worst of 8 mismatch samples (switch_sfdr) | >= 72 dBc | 79.57 | 83.46 | 82.35 | 79.21 | extracted |
 | th_sfdr_mismatch | th_sfdr, worst of 4 mismatch samples (th_sfdr) | >= 62 dBc | 100.28 | | | | extracted pair |
-| trim_span_mismatch | trim_span, worst of 8 mismatch samples (trim_span) | >= 20 mV | 24.34 | | | | schematic |
+| trim_span_mismatch | trim_span, worst of 8 mismatch samples (trim_span) | >= 20 mV | 24.34 | 20.80 | 26.17 | 27.29 | schematic |
 
-The mismatch rows of the switch pair and the trim span run at every corner since the CI run
-above; that run held them at tt alone. The drawn pair's own configuration signs off with zero
+The drawn pair's own configuration signs off with zero
 DRC errors, an LVS match (42 devices), an area of 3616 um2 (70.9 x 50.2 um) and two planted
 faults caught (a via left out of the drawing, caught by LVS; the well junctions reversed,
 caught by switch_sfdr). The open items, each with its reason, are in `signoff/pending`, which
@@ -84,7 +83,7 @@ caught by switch_sfdr). The open items, each with its reason, are in `signoff/pe
 with its fix and the run that covers it, is `doc/design_review.rst`; design failures met on
 the way are in `doc/failures.md`.
 
-The CI run took 17.2 minutes of wall time and 114.9 CPU-minutes for `make test` on 8 cores;
+The CI run took 18.4 minutes of wall time and 121.1 CPU-minutes for `make test` on 8 cores;
 `.ci/run` prints both. signoff/gaybo_switch_pair.toml ended SIGNOFF PASS and
 signoff/gaybo.toml SIGNOFF OPEN, every open item on the pending list.
 

@@ -53,7 +53,7 @@ sample.
 ## Key parameters
 
 Min, typical (tt) and max over the four corners of the specification, from the CI run of
-commit 3a120a4 named in the README. "Extracted pair" means the switch pair as Magic's C-only
+commit 24575cb named in the README. "Extracted pair" means the switch pair as Magic's C-only
 extraction with every other block as a schematic.
 
 | parameter | min | typ | max | limit | view, bench |
@@ -146,9 +146,9 @@ each corner, switch_sfdr and trim_span 8, th_sfdr 4 at tt.
 | row | samples | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
 | th_offset (after trim) | 16 a corner | 0.022-0.509 mV | 0.004-0.436 mV | 0.006-0.532 mV | 0.015-0.655 mV | CI run |
-| switch_sfdr_mismatch | 8 | 79.57-79.99 dBc | | | | CI run |
+| switch_sfdr_mismatch | 8 | 79.57-79.99 dBc | 83.46-84.02 dBc | 82.35-82.86 dBc | 79.21-79.72 dBc | CI run |
 | th_sfdr_mismatch | 4 | 100.28-104.19 dBc | | | | CI run |
-| trim_span_mismatch | 8 | 24.34-24.87 mV | 20.80-21.27 mV | 26.17-26.69 mV | | CI run at tt; `signoff sim` at ss_cold and ss_hot |
+| trim_span_mismatch | 8 | 24.34-24.87 mV | 20.80-21.27 mV | 26.17-26.69 mV | 27.29-27.88 mV | CI run |
 
 The trim span is the tightest of these. Its smallest value, 20.61 mV, came at sf, 1.9 V,
 -40 C over eight samples (see the crossings above).
