@@ -69,7 +69,7 @@ extraction with every other block as a schematic.
 | output noise in hold at 85 C (estimate from .noise) | 143.7 uV | 148.2 uV | 155.0 uV (ff_hot) | <= 180 uV | schematic, th_noise |
 | supply current at 10 MS/s | | 0.492 mA | | <= 1.1 mA | extracted pair, th_supply |
 | largest gate voltage, sampling path | 1.720 V | 1.822 V | 1.922 V (ff_hot) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
-| largest gate voltage at 1.9 V, -40 C | | 1.925 V | 1.939 V (sf) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
+| largest gate voltage at 1.9 V, -40 C | | 1.926 V | 1.934 V (sf) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
 | hold-loop phase margin | 69.1 deg (ss_cold) | 72.2 deg | 73.8 deg | >= 60 deg | schematic, ota_ac |
 | switch pair area | | 3616 um2 | | | drawn, 70.9 x 50.2 um |
 
@@ -126,17 +126,18 @@ and on the schematic otherwise.
 | cmp_decide (comparator) | decision, ns; polarity | 0.51; ok | 0.34; ok | 0.28; ok | 0.32; ok | 0.37; ok | 0.30; ok |
 | bias_startup (bias) | start-up, us (budget 2) | 0.58 | 0.64 | 0.79 | 0.76 | 0.76 | 1.04 |
 | clkgen_edges (clock generator) | s1 after p1e, ns; bhold after s1, ns | 0.31; 1.66 | 0.31; 1.31 | 0.31; 1.41 | 0.32; 1.40 | 0.36; 1.64 | 0.43; 1.87 |
-| th_ready, th_sfdr (gate voltage) | vgs_max, V (<= 1.98) | | | 1.930, 1.926 | 1.939, 1.939 | 1.932, 1.929 | |
+| th_ready, th_sfdr (gate voltage) | vgs_max, V (<= 1.98) | | | 1.925, 1.923 | 1.934, 1.934 | 1.927, 1.925 | |
+| th_sfdr, th_ready (whole circuit) | SFDR, dBc (>= 62); first valid, mV (<= 1) | | | | 97.63; 0.045 | 106.88; 0.060 | |
 
 Every row that these benches judge holds at these crossings. The longer whole-circuit benches
-(th_sfdr, th_offset, th_ready) were not run there, except for the gate voltage below. Two block budgets are missed, and
+th_sfdr and th_ready ran at sf and fs, 1.9 V, -40 C only, and th_offset at none of them. Two block budgets are missed, and
 no row follows them: the OTA's gain at full output swing at ff, 1.7 V, 85 C (59.4 dB against a
 60 dB budget) and its GBW at ff, 1.9 V, 85 C with high passives (59.5 MHz against 60 MHz).
 th_step's settling error stays below 0.07 mV at both. The trim span is tightest at sf, 1.9 V,
 -40 C: over eight mismatch samples it reads 20.61-21.06 mV (`--samples 8`). The gate-voltage
-figures at 1.9 V, -40 C are th_ready's and th_sfdr's on the extracted pair. At tt and ff the
-same point is kept in CI as the rows vgs_max_cal_1v9_cold and vgs_max_1v9_cold. ss at 1.9 V,
--40 C gave 1.932 V in th_ready.
+figures at 1.9 V, -40 C are th_ready's and th_sfdr's on the extracted pair, the ff ones from
+the CI run, where the point is kept as the rows vgs_max_cal_1v9_cold and vgs_max_1v9_cold at tt
+and ff. ss at 1.9 V, -40 C gave 1.932 V in th_ready on the schematic pair before it was drawn.
 
 ## Mismatch
 
