@@ -15,8 +15,7 @@ xsrc vinp vinn 0 gaybo_source amp=0.3
 x1 vdd 0 vinp vinn outp outn ph1 ph2 ibias rst_n test ready t5 t4 t3 t2 t1 t0 gaybo_th
 clp outp 0 2p
 cln outn 0 2p
-* reltol 1e-4: the 64 held samples agree with reltol 1e-5 within 0.01 dB of SFDR at tt, where
-* ngspice's default (1e-3) read 0.5 dB low (th_sfdr, tt, both runs in doc/failures.md)
+* tolerances as th_sfdr's
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .tran 1n 4.4u 0 1n
 .control
