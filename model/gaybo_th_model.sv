@@ -1,0 +1,159 @@
+// Real-number model of the track-and-hold: switch Volterra kernels, one-pole-plus-slew hold, trim and calibration.
+`timescale 1ns/1ps
+module gaybo_th_model #(
+    // SWITCH, per side: g(v) = G0 + G1 v + G2 v^2 = k (beta1 Vdd - Vth0 - (beta2 + beta3) v + beta4 v^2)
+    parameter real G0P = 25.0e-3,  // on-conductance at the input common mode, S
+    parameter real G1P = 0.0,      // -k (beta2 + beta3), S/V
+    parameter real G2P = 0.0,      // k beta4, S/V^2
+    parameter real G0N = 25.0e-3,
+    parameter real G1N = 0.0,
+    parameter real G2N = 0.0,
+    parameter real K   = 20.0e-3,  // mu Cox W/L of the main switch, A/V^2
+    parameter real RS  = 200.0,    // source resistance in series with each switch, ohm
+    parameter real CL  = 2.1e-12,  // sampling capacitance seen from B, F
+    parameter real VCM_IN = 0.9,   // input common mode, the kernels' origin
+    // SAMPLING INSTANT: S2 opens DT0 after ph1 falls, later by DT2 per V/ns of input slope
+    parameter real DT0 = 0.0,      // ns
+    parameter real DT2 = 0.0,      // ns per V/ns
+    // HOLD STAGE: input the OTA needs to hold vo is f(vo) = A1 vo + A2 vo^2 + ... + A5 vo^5 - vos_eff
+    parameter real BETA = 0.85,    // Cs / (Cs + Cin)
+    parameter real A1 = 2.5e-4,
+    parameter real A2 = 0.0,
+    parameter real A3 = 0.0,
+    parameter real A4 = 0.0,
+    parameter real A5 = 0.0,
+    parameter real TAU  = 2.5,     // closed-loop time constant in hold, ns
+    parameter real SLEW = 0.05,    // differential slew rate, V/ns
+    parameter real VOCM = 0.9,     // output common mode, V
+    // CALIBRATION: open loop, inputs shorted
+    parameter real VOS  = 0.0,     // OTA input-referred offset at code 32, V
+    parameter real LSB  = 0.77e-3, // trim step, input-referred, V
+    parameter real GBW  = 65.0e6,  // open-loop unity-gain frequency with the calibration load, Hz
+    parameter real VCLIP = 1.5,    // differential output limit, V
+    parameter real CMP_OS = 0.0,   // comparator offset, V
+    parameter real CMP_NOISE = 0.0,// comparator input noise, V rms
+    parameter int  SEED = 1,
+    parameter real DT = 0.01       // integration step, ns
+) (
+    input  real        vinp,       // at the pins, V
+    input  real        vinn,
+    input  logic       ph1,        // track
+    input  logic       ph2,        // hold
+    input  logic       cal,        // S1, S3 open; S2, S2x closed
+    input  logic       ota_rst,    // outputs shorted
+    input  logic       cmp_en,     // comparator fires in ph2
+    input  logic [5:0] trim,       // offset binary, 32 = no trim
+    output real        outp,
+    output real        outn,
+    output logic       cmp         // 1 = outp above outn
+);
+  // A bench may overwrite these to sweep the plant.
+  real vos = VOS;
+  real cmp_noise = CMP_NOISE;
+  int  seed = SEED;
+
+  // EFFECTIVE SWITCH WITH ITS SOURCE RESISTANCE
+  // Seen from the source, Rs in series with g(v) is G(v) = 1/(Rs + 1/g(v)); to second order
+  // G0 = g0/(1 + Rs g0), G1 = g1/(1 + Rs g0)^2, G2 = g2/(1 + Rs g0)^2 - Rs g1^2/(1 + Rs g0)^3,
+  // and the square-law term k/2 Vds^2 becomes k/(1 + Rs g0)^3 / 2 of the whole drop.
+  function automatic real geff0(real g0);         return g0 / (1.0 + RS * g0); endfunction
+  function automatic real geff1(real g0, real g1); return g1 / ((1.0 + RS * g0) ** 2); endfunction
+  function automatic real geff2(real g0, real g1, real g2);
+    return g2 / ((1.0 + RS * g0) ** 2) - RS * g1 * g1 / ((1.0 + RS * g0) ** 3);
+  endfunction
+  function automatic real keff(real g0);           return K / ((1.0 + RS * g0) ** 3); endfunction
+
+  // TRACK: Volterra kernels in the time domain, eq. (13); v is the input about VCM_IN
+  // side 0 is S1+, side 1 is S1-
+  real v1[2] = '{0.0, 0.0};  // V1 at B
+  real v2[2] = '{0.0, 0.0};  // V2
+  real v3[2] = '{0.0, 0.0};  // V3
+  real dvb[2] = '{0.0, 0.0}; // dV/dt, V/ns
+
+  task automatic track_step(int i, real v, real g0, real g1, real g2);
+    real c, gg0, gg1, gg2, kk, d1, d2, d3;
+    c   = CL * 1e9;                                  // F -> A ns / V
+    gg0 = geff0(g0); gg1 = geff1(g0, g1); gg2 = geff2(g0, g1, g2); kk = keff(g0);
+    d1 = (gg0 * (v - v1[i])) / c;                                       // (13) first order
+    d2 = (-gg0 * v2[i] - gg1 * v * (v1[i] - v)                          // (13) second order
+          + kk / 2.0 * (v1[i] - v) * (v1[i] - v)) / c;
+    d3 = (-gg0 * v3[i] - gg1 * v * v2[i]                                // (13) third order
+          + gg2 * (v * v * v - v * v * v1[i])
+          + kk * (v1[i] - v) * v2[i]) / c;
+    v1[i] += d1 * DT; v2[i] += d2 * DT; v3[i] += d3 * DT;
+    dvb[i] = d1 + d2 + d3;
+  endtask
+
+  real vs_p, vs_n;     // sampled at B, about VCM_IN
+  real vo = 0.0;       // differential output
+  real vt = 0.0;       // hold target
+
+  // HOLD: static curve, closed loop: vo + f(vo)/beta = vs
+  function automatic real f_ota(real x);
+    return A1 * x + A2 * x ** 2 + A3 * x ** 3 + A4 * x ** 4 + A5 * x ** 5
+           - (vos + LSB * (real'(trim) - 32.0));
+  endfunction
+  function automatic real df_ota(real x);
+    return A1 + 2.0 * A2 * x + 3.0 * A3 * x ** 2 + 4.0 * A4 * x ** 3 + 5.0 * A5 * x ** 4;
+  endfunction
+  function automatic real hold_target(real vsd);
+    real x = vsd;
+    repeat (6) x = x - (x + f_ota(x) / BETA - vsd) / (1.0 + df_ota(x) / BETA);
+    return x;
+  endfunction
+
+  // SAMPLING INSTANT
+  // S2 opens on phi1e, DT0 after ph1 falls; the top plate's excursion with the input slope
+  // moves the instant by DT2 per V/ns, and each side's sample moves by dt dV/dt.
+  real tfall;
+  always @(negedge ph1) if (!cal) begin
+    tfall = $realtime;
+    #(DT0);
+    vs_p = v1[0] + v2[0] + v3[0] + DT2 * dvb[0] * dvb[0];
+    vs_n = v1[1] + v2[1] + v3[1] + DT2 * dvb[1] * dvb[1];
+  end
+
+  always @(posedge ph2) if (!cal) vt = hold_target(vs_p - vs_n);
+
+  // COMPARATOR
+  // latched at the rising edge of ph2 in the trial's last cycle, held until the next decision
+  function automatic real gauss();
+    real u1, u2;
+    u1 = ($urandom(seed) % 1000000 + 0.5) / 1.0e6; seed = seed + 7919;
+    u2 = ($urandom(seed) % 1000000 + 0.5) / 1.0e6; seed = seed + 7919;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+  initial cmp = 1'b0;
+  always @(posedge ph2) if (cmp_en) cmp <= (vo + cmp_noise * gauss() > CMP_OS);
+
+  // TIME STEP
+  real dvo;
+  always #(DT) begin
+    if (ph1 && !cal) begin
+      track_step(0, vinp - VCM_IN, G0P, G1P, G2P);
+      track_step(1, vinn - VCM_IN, G0N, G1N, G2N);
+    end
+
+    if (cal) begin
+      // open-loop integration of the offset, with half an LSB down in calibration
+      if (ota_rst) vo = 0.0;
+      else begin
+        dvo = 6.283185307179586 * GBW * 1e-9 * (vos + LSB * (real'(trim) - 32.5) - A1 * vo);
+        vo = vo + dvo * DT;
+      end
+      if (vo > VCLIP) vo = VCLIP;
+      if (vo < -VCLIP) vo = -VCLIP;
+    end else if (ph2) begin
+      // one pole plus slew toward the static target
+      dvo = (vt - vo) / TAU;
+      if (dvo > SLEW) dvo = SLEW;
+      if (dvo < -SLEW) dvo = -SLEW;
+      vo = vo + dvo * DT;
+    end else if (ph1) begin
+      vo = 0.0;  // S4 shorts the outputs in track
+    end
+
+    outp = VOCM + vo / 2.0;
+    outn = VOCM - vo / 2.0;
+  end
+endmodule
