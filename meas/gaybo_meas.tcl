@@ -115,15 +115,16 @@ proc gaybo::alias {h} {
 }
 
 # SFDR, HD2, HD3 (dBc). The spectrum must agree with its own record (a garbled or stale file
-# fails), and the input bin must hold the fundamental.
+# fails), and the input bin must hold the fundamental. With no spectrum file (the model's
+# record), the spectrum is the record's own DFT.
 proc gaybo::sfdr {recfile specfile} {
     variable nsamp
     variable fbin
     set vals [read_record $recfile $nsamp]
-    set mags [read_spectrum $specfile]
     set ref [dft_mag $vals]
+    set mags [expr {$specfile eq "" ? $ref : [read_spectrum $specfile]}]
     set fund [lindex $mags $fbin]
-    if {$fund <= 0} { error "$specfile: no fundamental in bin $fbin" }
+    if {$fund <= 0} { error "$recfile: no fundamental in bin $fbin" }
     foreach m $mags r $ref {
         if {abs($m - $r) > 1e-8 * $fund + 1e-4 * abs($r)} {
             error "$specfile does not match the spectrum of $recfile (garbled or stale record)"

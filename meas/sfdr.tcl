@@ -2,9 +2,13 @@
 # sfdr.tcl DIR/NAME: SFDR, HD2 and HD3 of a bench's 64 held samples (NAME.rec, NAME.spec in DIR).
 # Prints sfdr_db, hd2_db, hd3_db; exits 1 with no figure on any fault of the record.
 source [file join [file dirname [info script]] gaybo_meas.tcl]
-if {[llength $argv] != 1} { puts stderr "usage: sfdr.tcl DIR/NAME"; exit 2 }
-set base [lindex $argv 0]
-if {[catch {gaybo::sfdr $base.rec $base.spec} r]} { puts stderr "sfdr: $r"; exit 1 }
+# sfdr.tcl -record DIR/NAME: the same from NAME.rec alone, its spectrum its own DFT (the model).
+set args $argv
+set own 0
+if {[lindex $args 0] eq "-record"} { set own 1; set args [lrange $args 1 end] }
+if {[llength $args] != 1} { puts stderr "usage: sfdr.tcl ?-record? DIR/NAME"; exit 2 }
+set base [lindex $args 0]
+if {[catch {gaybo::sfdr $base.rec [expr {$own ? "" : "$base.spec"}]} r]} { puts stderr "sfdr: $r"; exit 1 }
 lassign $r sfdr hd2 hd3 fund
 puts [format "fund_v = %.6f" $fund]
 puts [format "sfdr_db = %.2f" $sfdr]

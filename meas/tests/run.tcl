@@ -125,6 +125,30 @@ case garbled {
     lassign [measure sfdr.tcl sine] rc out
     if {$rc} { error "clean record refused: $out" }
 }
+# the model's record, read alone: the same figures, and the same refusals
+case hd3_record {
+    run_deck 0
+    file delete sine.spec
+    lassign [measure sfdr.tcl -record sine] rc out
+    if {$rc} { error "sfdr.tcl -record failed on a clean record: $out" }
+    set hd3 [figure $out hd3_db]
+    if {$hd3 eq "" || abs($hd3 + 60) > 0.5} { error "hd3_db = '$hd3', expected -60 +/- 0.5" }
+    set sfdr [figure $out sfdr_db]
+    if {$sfdr eq "" || abs($sfdr - 60) > 0.5} { error "sfdr_db = '$sfdr', expected 60 +/- 0.5" }
+}
+case garbled_record {
+    run_deck 1
+    lassign [measure sfdr.tcl -record sine] rc out
+    if {$rc == 0 || [figure $out sfdr_db] ne ""} { error "swapped phases not caught: $out" }
+    run_deck 0
+    set lines [split [string trimright [slurp sine.rec] \n] \n]
+    write sine.rec [join [lrange $lines 0 end-1] \n]\n
+    lassign [measure sfdr.tcl -record sine] rc out
+    if {$rc == 0} { error "short record read: $out" }
+    file delete sine.rec
+    lassign [measure sfdr.tcl -record sine] rc out
+    if {$rc == 0} { error "missing record read: $out" }
+}
 case offset {
     set text ""
     for {set i 0} {$i < 4} {incr i} {

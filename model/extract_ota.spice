@@ -1,0 +1,74 @@
+extract_ota: static curve of gaybo_ota (the input it needs to hold each differential output), its input capacitance with the top-plate switches, and Cs
+* A DC servo (1 GH choke) drives the differential input so that v(outp) - v(outn) equals vt,
+* swept from -0.72 to 0.72 V: the servo's output is the input the OTA needs at that output, offset
+* included. The trim DAC sits at code 32 with cal = 0, as in hold.
+* Top plate: the OTA input, S2 to vcmi on each side and S2x across, all off as in hold; its
+* capacitance per side is read by AC at 1 MHz with the inputs driven differentially. Also read:
+* Cs, the capacitance of B in track, and S2's on-resistance at vcmi.
+* Bench fixtures: an ideal common-mode loop on cmfb (the SC CMFB has no DC solution), the DC servo,
+* ideal ammeters, and ideal 10 uA bias currents with vcmi and vocm at the divider's ratios: with
+* gaybo_bias in place the sweep jumped to a second solution with the OTA dead at some points.
+
+* SOURCES
+vdd vdd 0 {vdd}
+vocm vocm 0 {20/36*vdd}
+vcmi cmi 0 {10/36*vdd}
+ibp vbp 0 10u
+ibn vdd vbnr 10u
+vac ac 0 dc 0 ac 1
+vt vt 0 0
+vp1e p1e 0 0
+bcm cmfb 0 v = v(vbnr) + 20*((v(outp)+v(outn))/2 - v(vocm))
+esv s0 0 vol = 'v(outp) - v(outn) - v(vt)'
+lsv s0 s1 1e9
+rsv s1 0 1
+bip ip 0 v = v(cmi) + 0.5*v(s1) + 0.5*v(ac)
+bin in 0 v = v(cmi) - 0.5*v(s1) - 0.5*v(ac)
+vmp ip tp 0
+vmn in tn 0
+
+* DUT
+x1 vdd 0 tp tn outp outn cmfb fp fn vbp vbnr gaybo_ota
+x3 vdd 0 fp fn vbp 0 vdd 0 0 0 0 0 gaybo_trimdac
+xs2p tp p1e cmi 0 gaybo_th_s2
+xs2n tn p1e cmi 0 gaybo_th_s2
+xs2x tp p1e tn 0 gaybo_th_s2
+
+* LOAD
+* 2 pF (next stage) + 0.3 pF (CMFB) a side
+clp outp 0 2.3p
+cln outn 0 2.3p
+
+* Cs alone, for its value at the corner
+vcs cs 0 dc 0 ac 1
+xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* B in track: Cs to the top plate at vcmi, S3 off to the output at vocm, the wire
+vbb bb 0 dc 0.9 ac 1
+xcsb cmi bb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xs3b bb vocm 0 vdd vdd 0 gaybo_th_s3
+cwb bb 0 6f
+
+* S2 on at vcmi, 1 mV across
+vg2 g2 0 {vdd}
+vb2 b2 cmi -1m
+xs2on cmi g2 b2 0 gaybo_th_s2
+
+.control
+save v(s1) i(vmp) i(vmn) i(vcs) i(vbb) i(vb2)
+dc vt -0.72 0.72 0.01
+let vin_ota = v(s1)
+wrdata extract_ota_dc.rec vin_ota
+alter vt dc = 0
+op
+let ron_s2 = 1m / abs(i(vb2))
+ac lin 1 1meg 1meg
+let ct = imag(i(vmp)) / (2*pi*1meg) / 0.5
+let cs = -imag(i(vcs)) / (2*pi*1meg)
+let cb = -imag(i(vbb)) / (2*pi*1meg)
+echo "ota ct_f = $&ct"
+echo "ota cs_f = $&cs"
+echo "ota cb_f = $&cb"
+echo "ota ron_s2_ohm = $&op1.ron_s2"
+.endc
+.end
