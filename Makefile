@@ -55,6 +55,24 @@ main: $(COSIM) $(LAYOUT) $(PY)
 	$(PY) doc/plot_spectrum.py build/signoff/gaybo.sim.th_sfdr/spec/th_sfdr/tt/th_sfdr \
 	  "th_sfdr at tt (make): whole circuit, 4.84375 MHz full scale, SFDR $$sfdr dBc" doc/plots/th_sfdr_tt.png
 
+# reset in sampling and again in the search, whole circuit at tt, outside CI: th_reset runs as
+# the one bench of a configuration in build/th_reset that includes signoff/gaybo.toml
+.PHONY: th-reset
+th-reset: $(COSIM) $(LAYOUT)
+	rm -rf build/th_reset && mkdir -p build/th_reset
+	printf '%s\n' 'include = "signoff/gaybo.toml"' '[[bench]]' 'name = "th_reset"' \
+	  'deck = "bench/th_reset.spice"' \
+	  'post = "tclsh meas/offset.tcl $$SIGNOFF_DIR/th_reset.rec 4 offset_mv"' > build/th_reset/th_reset.toml
+	signoff sim build/th_reset/th_reset.toml th_reset --corner tt --out build/th_reset/sim -j 1 \
+	  | tee build/th_reset/th_reset_tt.log
+	@# ready falls before the next clock edge (63 ns later), the restarted search makes six
+	@# decisions, and the held offset and the time to ready hold their limits
+	sed -n 's/^th_reset tt: //p' build/th_reset/th_reset_tt.log | tr -d ' ' | tr ',' '\n' | awk -F= \
+	  '{ v[$$1] = $$2 } END { ok = ("ready_low_ns" in v) && ("offset_mv" in v) && ("t_ready_us" in v) \
+	    && ("ready_early" in v) && ("decisions_3" in v) && v["ready_low_ns"] < 1 && v["ready_early"] == 0 \
+	    && v["decisions_3"] == 6 && v["offset_mv"] <= 1.5 && v["t_ready_us"] <= 10; \
+	    print "th-reset: " (ok ? "met" : "missed"); exit !ok }'
+
 meas-tests:
 	tclsh meas/tests/run.tcl
 
