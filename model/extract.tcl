@@ -13,7 +13,7 @@ proc fail {msg} { puts stderr "extract: $msg"; exit 1 }
 
 # DECKS
 # Each deck's title line, then the corner's header and the cells, then the rest.
-proc run_deck {name includes} {
+proc run_deck {name includes {params {}}} {
     global root header netlist
     set fh [open $root/model/$name.spice r]; set text [read $fh]; close $fh
     set lines [split $text \n]
@@ -22,7 +22,8 @@ proc run_deck {name includes} {
     puts $out ".include $header"
     puts $out ".include $netlist"
     foreach inc $includes { puts $out ".include $root/$inc" }
-    puts $out [join [lrange $lines 1 end] \n]
+    foreach {k v} $params { puts $out ".param $k=$v" }
+    puts $out [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
     close $out
     if {[catch {exec ngspice -b $name.spice > $name.log 2>@1} err]} { fail "$name: ngspice failed ($err)" }
     set fh [open $name.log r]; set log [read $fh]; close $fh
@@ -140,20 +141,15 @@ set cgg_off [figure $log "device cgg_off"]
 set CGD [figure $log "device cgd_off"]
 set CCH [expr {$cgg_on - $cgg_off}]
 
-# OTA: static curve, top-plate and B capacitance, Cs, S2
+# OTA: open-loop gain and offset at zero output, top-plate and B capacitance, Cs, S2
 set log [run_deck extract_ota {spice/gaybo_th.spice}]
 set pts {}
 foreach r [read_rec extract_ota_dc.rec] {
     lassign $r vo vin
-    if {abs($vo) <= 0.66 + 1e-9} { lappend pts [list $vo [expr {-$vin}]] }
+    if {abs($vo) <= 0.1 + 1e-9} { lappend pts [list $vo [expr {-$vin}]] }
 }
-if {[llength $pts] < 100} { fail "ota: [llength $pts] points of the static curve" }
-set c [polyfit $pts 5]
-set worst 0.0
-foreach p $pts { set worst [expr {max($worst, abs([polyval $c [lindex $p 0]] - [lindex $p 1]))}] }
-# the fit must hold the curve to a small part of its nonlinear error
-if {$worst > 2e-6} { fail "ota: static curve fits within [format %.2e $worst] V only" }
-lassign $c a0 A1 A2 A3 A4 A5
+if {[llength $pts] < 15} { fail "ota: [llength $pts] points of the open-loop curve near zero" }
+lassign [polyfit $pts 3] a0 A1
 set VOS [expr {-$a0}]
 set ct [figure $log "ota ct_f"]
 set cs [figure $log "ota cs_f"]
@@ -161,8 +157,19 @@ set CL [figure $log "ota cb_f"]
 set ron_s2 [figure $log "ota ron_s2_ohm"]
 set BETA [expr {$cs / ($cs + $ct)}]
 
-# HOLD: slew and time constant; S2's gate edge
-set log [run_deck extract_hold {spice/gaybo_th.spice}]
+# HOLD: closed-loop static curve in place, slew and time constant; S2's gate edge
+# held error e(vs) = vs - vo, read 1 ns before each hold ends, holds 30 .. 37
+set log [run_deck extract_hold {}]
+if {[figure $log "hold ready_min"] < 0.9} { fail "hold: ready was not high through the sweep" }
+set rows [read_rec extract_hold.rec]
+set pts {}
+foreach k {30 31 32 33 34 35 36 37} lev {0.15 -0.15 0.3 -0.3 0.45 -0.45 0.6 -0.6} {
+    set t [expr {$k * 100e-9 + 97e-9}]
+    set vo [at_time $rows $t 1]
+    if {[at_time $rows $t 2] < 0.99} { fail "hold: level $lev was not read in hold" }
+    lappend pts [list $lev [expr {$lev - $vo}]]
+}
+lassign [polyfit $pts 5] E0 E1 E2 E3 E4 E5
 set SLEW [figure $log "hold slew_v_ns"]
 set TAU [figure $log "hold tau_ns"]
 set p1e_rate [figure $log "hold p1e_fall_v_ns"]
@@ -171,7 +178,7 @@ set p1e_rate [figure $log "hold p1e_fall_v_ns"]
 set DT2 [expr {$ron_s2 * $cs * 1e9 / $p1e_rate}]
 
 # OUTPUT
-set names {G0P G1P G2P G0N G1N G2N K CL BETA A1 A2 A3 A4 A5 VOS TAU SLEW DT2}
+set names {G0P G1P G2P G0N G1N G2N K CL BETA A1 E0 E1 E2 E3 E4 E5 VOS TAU SLEW DT2}
 set VOCM [expr {20.0 / 36.0 * $vdd}]
 lappend names VOCM
 set fh [open params.svh w]

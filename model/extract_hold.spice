@@ -1,71 +1,71 @@
-extract_hold: slew rate and closed-loop time constant of the flip-around hold stage, from full-scale holds
-* gaybo_ota and gaybo_cmfb with the product's hold-stage switches (S2, S2x, S3, S4 of
-* spice/gaybo_th.spice) on gaybo_clkgen's phases, 2 pF MIM per side and 2 pF a side of load. Each track charges Cs to
-* +0.6 or -0.6 V differential, in turn; each hold starts from the shorted outputs. After 2.3 us,
-* while the CMFB settles, the slew rate is the largest |d(outp - outn)/dt| of two holds from 2 ns
-* in (S3's charge sharing is over by then), and the time constant is the third hold's tail from
-* 10 mV to 0.1 mV of error.
-* The fall rate of p1e, S2's gate, is printed for the sampling-time error.
-* Bench fixtures: ideal 10 uA biases, vcmi and vocm at the divider's ratios, ideal ph1 and ph2
-* with 200 ps edges, and a 40 ohm conductance for S1 that follows s1.
+extract_hold: the hold stage's closed-loop static curve in place, its slew rate and time constant
+* The whole circuit (spice/gaybo_th.spice) from the operating point with test = 1 (code 32, ready
+* at ~2.7 us), with the inputs stepped through DC levels instead of a sine: the curve is taken in
+* place because its nonlinear part, a few uV at 0.6 V, moves with the bias, the common modes and
+* the CMFB's state, which a fixture around the OTA does not reproduce. Each track samples one
+* differential level and each hold starts from the shorted outputs: two holds at +0.6 and -0.6 V
+* after ready, then +/-0.15, +/-0.3, +/-0.45, +/-0.6 V, each read 1 ns before its hold ends,
+* 48 ns in, where the product is read (extract_hold.rec). The slew rate is the largest
+* |d(outp - outn)/dt| of the last two holds from 2 ns in (S3's charge sharing is over by then),
+* the time constant the last hold's tail from 10 mV to 0.1 mV of error. The fall rate of p1e,
+* S2's gate, is printed for the sampling-time error.
+.include bench/gaybo_stim.spice
+.include spice/gaybo_th.spice
+.model gaybo_fsm d_cosim simulation="$ROOT/build/cosim/gaybo_cal_fsm_cosim.so" delay=100p
 
 * SOURCES
-vdd vdd 0 {vdd}
-vocm vocm 0 {20/36*vdd}
-vcmi cmi 0 {10/36*vdd}
-ibp vbp 0 10u
-ibn vdd vbnr 10u
-vph1 ph1 0 pulse(0 {vdd} 0 0.2n 0.2n 47.8n 100n)
-vph2 ph2 0 pulse(0 {vdd} 49n 0.2n 0.2n 48.8n 100n)
-vsig sg 0 pulse(0.3 -0.3 98.5n 0.2n 0.2n 99.8n 200n)
-bvp vip 0 v = 0.9 + v(sg)
-bvn vin 0 v = 0.9 - v(sg)
+vss vss 0 0
+vdd vdd vss {vdd}
+iref vdd ibias 10u
+vrst rst_n 0 pwl(0 0 150n 0 150.2n {vdd})
+vtest test 0 {vdd}
+xclk ph1 ph2 0 gaybo_clock
+* DC levels, 200 ohm per side
+vsp sp 0 pwl(0 1.2 2798.5n 1.2 2798.7n 1.2 2898.5n 1.2 2898.7n 0.6
++ 2998.5n 0.6 2998.7n 0.975 3098.5n 0.975 3098.7n 0.825 3198.5n 0.825 3198.7n 1.05
++ 3298.5n 1.05 3298.7n 0.75 3398.5n 0.75 3398.7n 1.125 3498.5n 1.125 3498.7n 0.675
++ 3598.5n 0.675 3598.7n 1.2 3698.5n 1.2 3698.7n 0.6)
+vsn sn 0 pwl(0 0.6 2798.5n 0.6 2798.7n 0.6 2898.5n 0.6 2898.7n 1.2
++ 2998.5n 1.2 2998.7n 0.825 3098.5n 0.825 3098.7n 0.975 3198.5n 0.975 3198.7n 0.75
++ 3298.5n 0.75 3298.7n 1.05 3398.5n 1.05 3398.7n 0.675 3498.5n 0.675 3498.7n 1.125
++ 3598.5n 1.125 3598.7n 0.6 3698.5n 0.6 3698.7n 1.2)
+rsp sp vinp 200
+rsn sn vinn 200
 
 * DUT
-xclk vdd 0 ph1 ph2 0 0 0 s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk gaybo_clkgen
-x1 vdd 0 tp tn outp outn cmfb fp fn vbp vbnr gaybo_ota
-x2 vdd 0 outp outn vocm vbnr cmfb c1 c1b c2 c2b gaybo_cmfb
-x3 vdd 0 fp fn vbp 0 vdd 0 0 0 0 0 gaybo_trimdac
-* S1: 40 ohm, its conductance following s1's edge
-bs1p vip bp i = (v(vip) - v(bp))/40*v(s1)/{vdd}
-bs1n vin bn i = (v(vin) - v(bn))/40*v(s1)/{vdd}
-xcsp tp bp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcsn tn bn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xs2p tp p1e cmi 0 gaybo_th_s2
-xs2n tn p1e cmi 0 gaybo_th_s2
-xs2x tp p1e tn 0 gaybo_th_s2
-xs3p bp outp p2 p2b vdd 0 gaybo_th_s3
-xs3n bn outn p2 p2b vdd 0 gaybo_th_s3
-xs4 outp outn s4 s4b vdd 0 gaybo_th_s4
+x1 vdd vss vinp vinn outp outn ph1 ph2 ibias rst_n test ready t5 t4 t3 t2 t1 t0 gaybo_th
 
 * LOAD
 clp outp 0 2p
 cln outn 0 2p
 
+* reltol 1e-5: the curve's nonlinear part is a few uV
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
-.tran 0.05n 2.598u 2.3u 0.05n
+.tran 0.1n 3.8u 2.7u 0.05n
 .control
-save outp outn p1e
+save outp outn ph2 vdd ready x1.xcore.p1e
 run
 let vo = v(outp) - v(outn)
 let dvo = abs(deriv(vo))
-meas tran slew_a max dvo from=2.351u to=2.397u
-meas tran slew_b max dvo from=2.451u to=2.497u
-meas tran vo_end find vo at=2.597u
+meas tran slew_a max dvo from=3.651u to=3.697u
+meas tran slew_b max dvo from=3.751u to=3.797u
+meas tran vo_end find vo at=3.797u
 let err = abs(vo - vo_end)
-meas tran t1 when err=10m fall=last from=2.549u to=2.597u
-meas tran t2 when err=0.1m fall=last from=2.549u to=2.597u
-meas tran vo_40 find vo at=2.589u
+meas tran t1 when err=10m fall=last from=3.749u to=3.797u
+meas tran t2 when err=0.1m fall=last from=3.749u to=3.797u
+let dp1e = deriv(v(x1.xcore.p1e))
+meas tran p1e_fall min dp1e from=3.74u to=3.75u
+let rdy = v(ready)/v(vdd)
+meas tran rdy_min min rdy from=2.79u to=3.8u
 let slew = 0.5*(slew_a + slew_b)/1e9
 let tau = (t2 - t1)/ln(100)*1e9
-let err40 = vo_40 - vo_end
-let dp1e = deriv(v(p1e))
-meas tran p1e_fall min dp1e from=2.54u to=2.55u
 let p1e_rate = -p1e_fall/1e9
+echo "hold ready_min = $&rdy_min"
 echo "hold slew_v_ns = $&slew"
-echo "hold p1e_fall_v_ns = $&p1e_rate"
 echo "hold tau_ns = $&tau"
-echo "hold vo_end = $&vo_end"
-echo "hold err_40ns = $&err40"
+echo "hold p1e_fall_v_ns = $&p1e_rate"
+let hold = v(ph2)/v(vdd)
+linearize vo hold
+wrdata extract_hold.rec vo hold
 .endc
 .end

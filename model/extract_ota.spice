@@ -4,7 +4,7 @@ extract_ota: static curve of gaybo_ota (the input it needs to hold each differen
 * included. The trim DAC sits at code 32 with cal = 0, as in hold.
 * Top plate: the OTA input, S2 to vcmi on each side and S2x across, all off as in hold; its
 * capacitance per side is read by AC at 1 MHz with the inputs driven differentially. Also read:
-* Cs, the capacitance of B in track, and S2's on-resistance at vcmi.
+* Cs, the capacitance of B in track, S2's on-resistance at vcmi, and cmfb at the operating point.
 * Bench fixtures: an ideal common-mode loop on cmfb (the SC CMFB has no DC solution), the DC servo,
 * ideal ammeters, and ideal 10 uA bias currents with vcmi and vocm at the divider's ratios: with
 * gaybo_bias in place the sweep jumped to a second solution with the OTA dead at some points.
@@ -55,13 +55,14 @@ vb2 b2 cmi -1m
 xs2on cmi g2 b2 0 gaybo_th_s2
 
 .control
-save v(s1) i(vmp) i(vmn) i(vcs) i(vbb) i(vb2)
+save v(s1) v(cmfb) i(vmp) i(vmn) i(vcs) i(vbb) i(vb2)
 dc vt -0.72 0.72 0.01
 let vin_ota = v(s1)
 wrdata extract_ota_dc.rec vin_ota
 alter vt dc = 0
 op
 let ron_s2 = 1m / abs(i(vb2))
+let cmfb0 = v(cmfb)
 ac lin 1 1meg 1meg
 let ct = imag(i(vmp)) / (2*pi*1meg) / 0.5
 let cs = -imag(i(vcs)) / (2*pi*1meg)
@@ -70,5 +71,6 @@ echo "ota ct_f = $&ct"
 echo "ota cs_f = $&cs"
 echo "ota cb_f = $&cb"
 echo "ota ron_s2_ohm = $&op1.ron_s2"
+echo "ota cmfb_v = $&op1.cmfb0"
 .endc
 .end

@@ -15,17 +15,19 @@ module gaybo_th_model #(
     // SAMPLING INSTANT: S2 opens DT0 after ph1 falls, later by DT2 per V/ns of input slope
     parameter real DT0 = 0.0,      // ns
     parameter real DT2 = 0.0,      // ns per V/ns
-    // HOLD STAGE: input the OTA needs to hold vo is f(vo) = A1 vo + A2 vo^2 + ... + A5 vo^5 - vos_eff
-    parameter real BETA = 0.85,    // Cs / (Cs + Cin)
-    parameter real A1 = 2.5e-4,
-    parameter real A2 = 0.0,
-    parameter real A3 = 0.0,
-    parameter real A4 = 0.0,
-    parameter real A5 = 0.0,
+    // HOLD STAGE: closed-loop static curve, held error e(vs) = E0 + E1 vs + ... + E5 vs^5 at code 32
+    parameter real BETA = 0.72,    // Cs / (Cs + Cin), flip-around feedback factor
+    parameter real E0 = 0.0,
+    parameter real E1 = 4.0e-4,
+    parameter real E2 = 0.0,
+    parameter real E3 = 0.0,
+    parameter real E4 = 0.0,
+    parameter real E5 = 0.0,
     parameter real TAU  = 2.5,     // closed-loop time constant in hold, ns
     parameter real SLEW = 0.05,    // differential slew rate, V/ns
     parameter real VOCM = 0.9,     // output common mode, V
     // CALIBRATION: open loop, inputs shorted
+    parameter real A1   = 2.9e-4,  // 1 / open-loop gain
     parameter real VOS  = 0.0,     // OTA input-referred offset at code 32, V
     parameter real LSB  = 0.77e-3, // trim step, input-referred, V
     parameter real GBW  = 65.0e6,  // open-loop unity-gain frequency with the calibration load, Hz
@@ -88,18 +90,12 @@ module gaybo_th_model #(
   real vo = 0.0;       // differential output
   real vt = 0.0;       // hold target
 
-  // HOLD: static curve, closed loop: vo + f(vo)/beta = vs
-  function automatic real f_ota(real x);
-    return A1 * x + A2 * x ** 2 + A3 * x ** 3 + A4 * x ** 4 + A5 * x ** 5
-           - (vos + LSB * (real'(trim) - 32.0));
-  endfunction
-  function automatic real df_ota(real x);
-    return A1 + 2.0 * A2 * x + 3.0 * A3 * x ** 2 + 4.0 * A4 * x ** 3 + 5.0 * A5 * x ** 4;
-  endfunction
+  // HOLD: static curve, closed loop
+  // A trim step or an offset other than the extracted one moves the held value by 1/beta of it.
   function automatic real hold_target(real vsd);
-    real x = vsd;
-    repeat (6) x = x - (x + f_ota(x) / BETA - vsd) / (1.0 + df_ota(x) / BETA);
-    return x;
+    real e;
+    e = E0 + E1 * vsd + E2 * vsd ** 2 + E3 * vsd ** 3 + E4 * vsd ** 4 + E5 * vsd ** 5;
+    return vsd - e + (vos - VOS + LSB * (real'(trim) - 32.0)) / BETA;
   endfunction
 
   // SAMPLING INSTANT

@@ -13,8 +13,8 @@ module gaybo_th_model_tb;
 
   gaybo_th_model #(
       .G0P(G0P), .G1P(G1P), .G2P(G2P), .G0N(G0N), .G1N(G1N), .G2N(G2N), .K(K), .CL(CL),
-      .DT2(DT2), .BETA(BETA), .A1(A1), .A2(A2), .A3(A3), .A4(A4), .A5(A5), .TAU(TAU),
-      .SLEW(SLEW), .VOCM(VOCM), .VOS(VOS)
+      .DT2(DT2), .BETA(BETA), .E0(E0), .E1(E1), .E2(E2), .E3(E3), .E4(E4), .E5(E5), .TAU(TAU),
+      .SLEW(SLEW), .VOCM(VOCM), .A1(A1), .VOS(VOS)
   ) dut (
       .vinp, .vinn, .ph1, .ph2, .cal(1'b0), .ota_rst(1'b0), .cmp_en(1'b0), .trim(6'd32),
       .outp, .outn, .cmp
