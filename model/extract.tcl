@@ -118,8 +118,8 @@ for {set k 0} {$k <= 12} {incr k} {
     lappend gp [list [expr {$v - 0.9}] [expr {1.0 / $rp}]]
     lappend gn [list [expr {0.9 - $v}] [expr {1.0 / $rn}]]
 }
-lassign [polyfit $gp 2] G0P G1P G2P
-lassign [polyfit $gn 2] G0N G1N G2N
+lassign [polyfit $gp 3] G0P G1P G2P G3P
+lassign [polyfit $gn 3] G0N G1N G2N G3N
 set g0 [expr {0.5 * ($G0P + $G0N)}]
 
 # MAIN SWITCH DEVICE: k at the gate voltage that gives g0, channel and overlap capacitance
@@ -178,7 +178,7 @@ set p1e_rate [figure $log "hold p1e_fall_v_ns"]
 set DT2 [expr {$ron_s2 * $cs * 1e9 / $p1e_rate}]
 
 # OUTPUT
-set names {G0P G1P G2P G0N G1N G2N K CL BETA A1 E0 E1 E2 E3 E4 E5 VOS TAU SLEW DT2}
+set names {G0P G1P G2P G3P G0N G1N G2N G3N K CL CCH CGD BETA A1 E0 E1 E2 E3 E4 E5 VOS TAU SLEW DT2}
 set VOCM [expr {20.0 / 36.0 * $vdd}]
 lappend names VOCM
 set fh [open params.svh w]
@@ -186,7 +186,7 @@ puts $fh "// gaybo_th_model's parameters at $corner, written by model/extract.tc
 foreach n $names { puts $fh [format "localparam real %s = %.9g;" $n [set $n]] }
 close $fh
 foreach n $names { puts [format "%s = %.6g" $n [set $n]] }
-foreach n {VTH0 CCH CGD} { puts [format "%s = %.6g" $n [set $n]] }
+foreach n {VTH0} { puts [format "%s = %.6g" $n [set $n]] }
 puts [format "vgs_op = %.4f" $vgs_op]
 puts [format "ct = %.4g" $ct]
 puts [format "cs = %.4g" $cs]

@@ -8,10 +8,14 @@ module gaybo_th_model #(
     parameter real G0N = 25.0e-3,
     parameter real G1N = 0.0,
     parameter real G2N = 0.0,
+    parameter real G3P = 0.0,      // -k beta5, S/V^3 (kernel analysis only)
+    parameter real G3N = 0.0,
     parameter real K   = 20.0e-3,  // mu Cox W/L of the main switch, A/V^2
     parameter real RS  = 200.0,    // source resistance in series with each switch, ohm
     parameter real CL  = 2.1e-12,  // sampling capacitance seen from B, F
     parameter real VCM_IN = 0.9,   // input common mode, the kernels' origin
+    parameter real CCH = 13.0e-15, // channel charge per volt of overdrive, W L Cox, F
+    parameter real CGD = 5.0e-15,  // gate-drain overlap, F
     // SAMPLING INSTANT: S2 opens DT0 after ph1 falls, later by DT2 per V/ns of input slope
     parameter real DT0 = 0.0,      // ns
     parameter real DT2 = 0.0,      // ns per V/ns
@@ -110,6 +114,57 @@ module gaybo_th_model #(
   end
 
   always @(posedge ph2) if (!cal) vt = hold_target(vs_p - vs_n);
+
+  // KERNELS AT ONE FREQUENCY
+  // The same switch in the frequency domain, for the analysis figures: H1, H2, H3 at (w),
+  // (w, w), (w, w, w), with and without the sampling errors of a switch that opens onto its
+  // load. Complex numbers are {re, im} pairs.
+  function automatic real cmag(real re, real im); return $sqrt(re * re + im * im); endfunction
+
+  task automatic cmul(input real ar, ai, br, bi, output real r, i);
+    r = ar * br - ai * bi; i = ar * bi + ai * br;
+  endtask
+  task automatic cdiv(input real ar, ai, br, bi, output real r, i);
+    real d; d = br * br + bi * bi;
+    r = (ar * br + ai * bi) / d; i = (ai * br - ar * bi) / d;
+  endtask
+
+  // amp: peak input, V; cl: load, F; returns 20 log10 of |HD2| and |HD3| by (5)
+  task automatic kernels(input real f, amp, cl, g0, g1, g2, g3, input bit sampling,
+                         output real hd2_db, hd3_db);
+    real w, gg, kb, kb4, kk, b23, b1, b4, b5;
+    real h1r, h1i, h2r, h2i, h3r, h3i, tr, ti, ur, ui, nr, ni;
+    w   = 6.283185307179586 * f;
+    gg  = geff0(g0);                 // k (beta1 Vdd - Vth0), with the source resistance
+    kb  = -geff1(g0, g1);            // k (beta2 + beta3)
+    kb4 = geff2(g0, g1, g2);         // k beta4
+    kk  = keff(g0);                  // k
+    cdiv(gg, 0.0, gg, w * cl, h1r, h1i);                                    // (14)
+    cmul(h1r, h1i, h1r, h1i, tr, ti);                                       // (15)
+    nr = kk / 2.0 * tr + (kb - kk) * h1r - (kb - kk / 2.0);
+    ni = kk / 2.0 * ti + (kb - kk) * h1i;
+    cdiv(nr, ni, gg, 2.0 * w * cl, h2r, h2i);
+    cmul(h1r, h1i, h2r, h2i, ur, ui);                                       // (16)
+    nr = (kb - kk) * h2r + kb4 * (1.0 - h1r) + kk * ur;
+    ni = (kb - kk) * h2i - kb4 * h1i + kk * ui;
+    cdiv(nr, ni, gg, 3.0 * w * cl, h3r, h3i);
+    if (sampling) begin
+      // The body is tied to the source, so beta3 is taken as nil: beta1 = 1 - beta2.
+      b23 = -g1 / K; b1 = 1.0 - b23; b4 = g2 / K; b5 = -g3 / K;
+      h1r = h1r - (CGD / (CGD + cl) * b1 - CCH / cl * b23);                 // (20)
+      h2r = h2r + CCH / cl * b4;                                            // (21)
+      h3r = h3r - CCH / cl * b5;                                            // (22)
+    end
+    hd2_db = 20.0 * $log10(amp * cmag(h2r, h2i) / (2.0 * cmag(h1r, h1i)) + 1e-30);  // (5)
+    hd3_db = 20.0 * $log10(amp * amp * cmag(h3r, h3i) / (4.0 * cmag(h1r, h1i)) + 1e-30);
+  endtask
+
+  // Load that cancels the sampling errors' first-order term, eq. (23)
+  function automatic real cl_eq23(real g1);
+    real b23, b1;
+    b23 = -g1 / K; b1 = 1.0 - b23;
+    return CGD * CCH * b23 / (CGD * b1 - CCH * b23);
+  endfunction
 
   // COMPARATOR
   // latched at the rising edge of ph2 in the trial's last cycle, held until the next decision
