@@ -4,7 +4,9 @@
 # model/extract.tcl runs the block simulations and writes the model's parameters; Icarus runs
 # gaybo_th_model on th_sfdr's stimulus (64 coherent held values); ngspice runs the whole
 # circuit on bench/th_sfdr.spice, its own run. Prints sfdr_db (model), sfdr_err_db (|model -
-# transistors|), and for information the circuit's and the model's HD3. Exits non-zero, with
+# transistors|), and for information the circuit's and the model's HD3 and the kernel figures of
+# the model's testbench (the switch's HD2 and HD3 by the Volterra paper's eq. 5, 14-16 and
+# 20-22, and the loads of eq. 23 and of the 72 dBc bound). Exits non-zero, with
 # no figure, when any step fails.
 set -euo pipefail
 root=$(pwd)
@@ -23,6 +25,8 @@ sed 's/^/# /' extract.log
 iverilog -g2012 -I . -o model.vvp "$root/model/gaybo_th_model.sv" "$root/model/gaybo_th_model_tb.sv" \
   > iverilog.log 2>&1 || { cat iverilog.log >&2; echo "model: Icarus build failed" >&2; exit 1; }
 vvp -n model.vvp +rec=model.rec > vvp.log 2>&1 || { cat vvp.log >&2; echo "model: Icarus run failed" >&2; exit 1; }
+grep -E '^(volterra_[a-z0-9_]+|cl_[a-z0-9_]+) = [-0-9.eE+]+$' vvp.log \
+  || { cat vvp.log >&2; echo "model: the model printed no kernel figures" >&2; exit 1; }
 tclsh "$root/meas/sfdr.tcl" -record model > model_sfdr.log 2>&1 \
   || { cat model_sfdr.log >&2; echo "model: no SFDR from the model's record" >&2; exit 1; }
 
