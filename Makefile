@@ -7,7 +7,7 @@ COSIM := build/cosim/gaybo_cal_fsm_cosim.so
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all main test meas-tests signoff cosim vgs-list layout clean
+.PHONY: all main test meas-tests signoff cosim vgs-list layout curves clean
 all: main
 
 # the FSM as a d_cosim library (Verilator through ngspice's vlnggen); never committed
@@ -72,6 +72,13 @@ th-reset: $(COSIM) $(LAYOUT)
 	    && ("ready_early" in v) && ("decisions_3" in v) && v["ready_low_ns"] < 1 && v["ready_early"] == 0 \
 	    && v["decisions_3"] == 6 && v["offset_mv"] <= 1.5 && v["t_ready_us"] <= 10; \
 	    print "th-reset: " (ok ? "met" : "missed"); exit !ok }'
+
+# the datasheet's step and calibration curves: th_step and th_ready at tt, doc/plots
+curves: $(COSIM) $(LAYOUT) $(PY)
+	signoff sim signoff/gaybo.toml th_step --corner tt --samples 0 --out build/curves_step -j 1 | tee build/curves_step.log
+	signoff sim signoff/gaybo.toml th_ready --corner tt --samples 0 --out build/curves_ready -j 1 | tee build/curves_ready.log
+	$(PY) doc/plot_curves.py build/curves_step/spec/th_step/tt build/curves_ready/spec/th_ready/tt doc/plots \
+	  "tt, extracted pair, make curves"
 
 meas-tests:
 	tclsh meas/tests/run.tcl

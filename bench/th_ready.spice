@@ -49,6 +49,9 @@ echo "valid_before_cal = $&valid_before_cal"
 let code = (32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))/v(vdd)
 let code_end = code[length(code) - 1]
 echo "code = $&code_end"
+* the code through calibration for the datasheet's curve (doc/plot_curves.py)
+let ready_level = v(ready)/v(vdd)
+wrdata th_ready_code.txt code ready_level
 * held samples, one a period, read 1 ns before each hold ends
 let vd = v(outp) - v(outn)
 let track = v(ph1)/v(vdd)

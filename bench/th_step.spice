@@ -40,5 +40,7 @@ meas tran v40 find vd at=2889n
 meas tran vfin find vd at=3248n
 let err_mv = abs(v40 - vfin) * 1000
 echo "err_mv = $&err_mv"
+* the held output for the datasheet's curve (doc/plot_curves.py)
+wrdata th_step_wave.txt vd
 .endc
 .end

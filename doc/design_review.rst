@@ -26,7 +26,8 @@ results table, from the CI run named there.
      - serious
      - ota_rst closes S4 for the first cycle of every trial, so each trial integrates from
        zero.
-     - row th_offset over 16 mismatch samples a corner; its log prints each code
+     - row th_offset over 16 mismatch samples a corner; its log prints each code; fault
+       logic_trial_reset (ota_rst left out of trials 2 to 6) fails row fsm_bench
    * - A Tcl search of the trim code hides the search's memory and any sign error between
        the FSM and the DAC.
      - serious
@@ -53,7 +54,9 @@ results table, from the CI run named there.
      - moderate
      - rst_n is low through the supply ramp and released at 300 ns while the bias starts;
        ready is 0 while rst_n is low; the RTL bench starts from random initial states.
-     - rows th_ready, no_early_valid; fsm
+     - rows th_ready, no_early_valid; fsm (from random initial states, reset in the search
+       and after ready); fsm_reset (Icarus, RTL and gate level, unknown outputs); the
+       whole-circuit run ``make th-reset`` at tt
    * - The switched-capacitor CMFB has no DC solution, so .op finds a dead point.
      - moderate
      - DC, AC and noise decks close the common-mode loop with a fixture that each deck
@@ -123,4 +126,5 @@ results table, from the CI run named there.
        and 32. With the input removed no alternating term is left. th_sfdr now records the
        64 holds after ready and writes no record unless ready is high through them. A model
        needs no fs/2 term in steady state. Bin N/2 is scaled by 1/N.
-     - th_sfdr at ss_hot; measurement test half (a known tone at fs/2)
+     - th_sfdr at ss_hot; measurement test half (a known tone at fs/2); row model_match at
+       every corner (the worst spur is HD3 at each, carried by the hold stage's curve)

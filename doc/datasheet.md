@@ -73,12 +73,124 @@ extraction with every other block as a schematic.
 | hold-loop phase margin | 69.1 deg (ss_cold) | 72.2 deg | 73.8 deg | >= 60 deg | schematic, ota_ac |
 | switch pair area | | 3616 um2 | | | drawn, 70.9 x 50.2 um |
 
+## Model
+
+model/gaybo_th_model.sv is a real-number SystemVerilog model of the whole track-and-hold. It
+has four parts:
+
+- **Track.** Each side of the switch follows the Volterra paper on the bootstrap switch. The
+  kernels V1, V2, V3 are integrated in the time domain, as eq. (13), from the measured
+  on-conductance g(v) = G0 + G1 v + G2 v^2 + G3 v^3. The bench's 200 ohm source is folded into
+  an effective conductance, and the square-law term is kept. The closed forms (14)-(16) and
+  (20)-(22), with eq. (5), give the analysis figures below.
+- **Sampling.** Each side is sampled when p1e opens S2. The top plate sits Ron_S2 Cs dV/dt above
+  vcmi in track, so the instant moves with the input's slope. That error is even-order and
+  cancels between the sides.
+- **Hold.** The held value is the sample less a held-error polynomial E0..E5. The polynomial
+  is the hold stage's closed-loop static curve, read 48 ns into hold as the converter reads it.
+  The output moves toward that value with one pole and a slew limit. Trim codes away from 32
+  move it by LSB/beta.
+- **Calibration.** The OTA runs open loop with finite gain. The comparator has an offset and
+  Gaussian noise. The FSM's bench uses this part as its plant.
+
+model/extract.tcl sets the parameters at each corner from block runs:
+
+| parameter | block run | tt |
+|---|---|---|
+| G0..G3 per side | extracted pair with ideal clocks, +/-50 uA forced into B in track at 13 input levels (extract_switch) | 24.8 mS, -0.43 mS/V |
+| k, Cch, Cgd | the main switch device alone: gon against gate voltage, gate capacitance on and off (extract_device) | 13.4 mA/V2, 12.8 fF, 5.0 fF |
+| CL, beta, Ron_S2, open-loop gain and offset | the OTA with the top-plate switches, DC servo and AC (extract_ota) | 2.05 pF, 0.718, 322 ohm, 71 dB |
+| E0..E5, pole, slew, p1e fall rate | the whole circuit at test = 1 with DC input levels, +/-0.15 to +/-0.6 V (extract_hold) | 3.4 ns, 66 V/us, 43 V/ns |
+
+The hold stage's curve is taken in place. Its nonlinear part is a few uV at full scale and it
+moves with the bias, the common modes and the CMFB's state. A DC sweep of the OTA alone read
+the HD3 6 dB high (doc/failures.md). The bench `model` runs the extraction, the model on
+th_sfdr's stimulus (Icarus) and its own whole-circuit run, all at one corner.
+
+| corner | whole circuit SFDR | model SFDR | difference (<= 3 dB) |
+|---|---|---|---|
+| tt | 102.6 dBc | 103.6 dBc | 1.0 dB |
+| ss_cold | 102.6 dBc | 100.3 dBc | 2.3 dB |
+| ss_hot | 84.8 dBc | 83.9 dBc | 0.9 dB |
+| ff_hot | 95.1 dBc | 95.0 dBc | 0.2 dB |
+
+These figures come from `signoff sim signoff/gaybo.toml model` at each corner, on commit
+43b6d8f. The worst spur is HD3 at every corner, and it comes from the hold stage.
+
+The switch's own kernels matter little in the product:
+
+- Track-mode HD3 at 4.84 MHz is -135 to -136 dBc. HD2 is -99 to -107 dBc a side, and the pair
+  cancels it.
+- With the sampling errors of eqs. (20)-(22), the switch alone onto 2 pF gives -108 to
+  -130 dBc.
+- Measured alone (switch_sfdr), the pair reads 79-84 dBc. That figure is set by its turn-off
+  edge, the fifth error source of the paper, which eqs. (20)-(22) leave out. In the product the
+  top plate sets the instant, so that edge does not count.
+
+### Load capacitance
+
+| load | value | source |
+|---|---|---|
+| used | 2 pF MIM a side | kT/C noise: 2kT/Cs is 70 uV at 85 C of the 180 uV budget |
+| eq. (23), cancels the first-order sampling error | 0.25-0.47 fF over the corners | extracted Cgd, Cch, beta |
+| eqs. (5) and (20)-(22), pair alone meets 72 dBc | from 0.010-0.035 pF up to at least 1 nF (the end of the scan) | model bench, cl_min_pf and cl_max_pf |
+
+With the body tied to the source, the body-effect terms beta3 to beta5 are nearly gone. Charge
+injection is then almost linear in the input, so the analysis sets no useful lower bound on
+the load.
+
+A slip in the OTA is caught and moves the model's figure as well. The planted fault
+circuit_ota_cascode_length draws the NMOS cascodes at L = 3 um. It fails hold_pm at 53.7
+degrees (tt) and 53.3 degrees (ss_hot). At tt the whole circuit's SFDR falls to 80.0 dBc and
+the model follows to 79.7 dBc. These figures come from `signoff sim` of ota_ac and of model on
+a patched copy.
+
+## Logic
+
+The FSM (rtl/gaybo_cal_fsm.sv) has four checks:
+
+- **Bench around the model** (bench `fsm`, Verilator, three random initial states). The FSM
+  drives gaybo_th_model's calibration plant. The cases cover offsets across the trim span and
+  at every decision boundary, and offsets beyond it up to +/-1 V. They also cover a comparator
+  stuck at 0 and at 1, a noisy comparator (1 and 50 mV rms), the test pin, and reset in the
+  wait, mid-trial and after ready. Results: failures 0, wraps 0, ready 75 cycles after release.
+  The planted fault logic_trial_reset leaves ota_rst out of trials 2 to 6 and fails with 1337
+  misses.
+- **Reset test** (bench `fsm_reset`, Icarus). It runs the RTL and a gate-level netlist that
+  the bench synthesises with Yosys. Every flop starts unknown, and every output is checked on a
+  1 ns strobe through seven reset sequences. Result: 0 unknown outputs.
+- **Flow** (flow/run.sh, bench `fsm_flow`). This is the kit's stock OpenROAD flow on sky130hd
+  at ss_100C_1v60 and ff_n40C_1v95, with a 5% derate. Routing DRC, Magic DRC, antenna,
+  unrouted nets and Netgen LVS (Magic extraction) each give 0. Slack is 0.831 ns at the slow
+  corner and 0.226 ns at the fast corner, both hold. The block is 1431 um2 and draws 29 uW at
+  the slow corner with the flow's default activity.
+- **Whole-circuit reset run** (`make th-reset`, tt, outside CI). Reset is asserted in track after
+  ready and again in the third trial. Ready falls 0.25 ns after reset, the search restarts, and
+  the held offset ends at 0.0026 mV (code 32). Two mismatch samples gave 0.289 and 0.300 mV,
+  the same as th_offset on those samples.
+
 ## Curves
 
 ![spectrum](plots/th_sfdr_tt.png)
 
 Spectrum of the 64 held samples of the whole circuit at tt with a full-scale 4.84375 MHz input
 (th_sfdr through `make`, plotted by doc/plot_spectrum.py).
+
+![step](plots/th_step_tt.png)
+
+The held output after a full-scale step (-0.6 to +0.6 V differential) at tt, and its error
+against the value at the end of a 400 ns hold. The slew ends near 12 ns and the error is below
+1 mV from 17 ns on. Plotted by doc/plot_curves.py from th_step through `make curves`.
+
+![calibration](plots/th_ready_code_tt.png)
+
+The trim code through power-up and calibration at tt. Reset is released at 300 ns and the wait
+ends at 2.7 us. Each trial then takes 800 ns, and ready rises at 7.7 us. Plotted by
+doc/plot_curves.py from th_ready through `make curves`.
+
+![switch pair](plots/gaybo_switch_pair.png)
+
+The drawn switch pair (layout/gaybo_switch_pair.tcl, `make layout`), 70.9 x 50.2 um.
 
 ## Block budgets
 

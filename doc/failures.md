@@ -198,3 +198,40 @@ was made, and are named by bench). Newest blocks first within each section.
    vgs_max at ff_hot was 1.9765 V on the extraction; bhold beside s1 gave 2.0047 V. Fix: a
    supply track between every two clock tracks (s1 to s1b 0.5 fF): 1.955 V in th_ready and
    1.946 V in th_sfdr at ff_hot. Runs: th_ready and th_sfdr at ff_hot on the extraction.
+
+## Model (model/)
+1. **The OTA's DC curve read the hold stage's HD3 6 dB high.** The first extraction took the
+   hold stage's static curve from a DC sweep of the OTA alone (ideal bias currents and common-mode
+   loop, a DC servo on the input) and predicted HD3 of -97 dBc at tt; the whole circuit gives
+   -102.6 dBc at 4.84 MHz and -103.7 dBc at 0.47 MHz, so the switch was not the cause. A
+   closed-loop hold fixture read 48 ns into hold showed about half the DC curve's compression at
+   0.6 V (10 against 27 uV), the same fixture read 148 ns in showed all of it, and the same
+   fixture with gaybo_bias in place of the ideal 10 uA sources gave -127.6 dBc. Cause: the
+   curve's nonlinear part is a few uV, so it moves with the bias, the common modes, the CMFB's
+   state and the slow part of the settling, which no fixture around the OTA reproduces. Fix:
+   model/extract_hold.spice takes the curve in place, a DC-level sweep of the whole circuit
+   read where the product is read; the model then gave -103.6 dBc at tt (1.0 dB from the
+   circuit). Runs: model/extract_ota.spice and fixture decks by hand at tt, th_sfdr at tt with
+   fin = 0.46875 MHz, then the bench model at tt.
+2. **The DC sweep with gaybo_bias jumped to a dead solution.** At some points of the servo's
+   sweep ngspice landed where the OTA gives no gain (the servo's input equal to minus the
+   target), even with 5 mV steps or a sweep from zero outward. Fix: extract_ota.spice keeps
+   ideal 10 uA bias currents; it gives only the open-loop gain and offset at zero output and the
+   capacitances, which the bias block does not move (tail current 238 against 240 uA at tt).
+   Run: model/extract_ota.spice at tt.
+3. **A hold fixture with an ideal common-mode loop stopped on a time step** (gain 20, at S3's
+   closing) and with gain 1 settled its common mode so slowly that the differential tail
+   followed it. Fix: the real gaybo_cmfb on gaybo_clkgen's phases, later the whole circuit in
+   place. Run: model/extract_hold.spice, first versions at tt.
+
+## FSM flow (flow/)
+1. **Magic's DRC found 26 licon.8a errors in the first routed GDS,** all inside 13
+   sky130_fd_sc_hd__clkdlybuf4s15_1 port buffers. Cause: the kit's GDS of four cells
+   (a2111oi_0, buf_16, clkdlybuf4s15_1, clkdlybuf4s18_1); their Magic views are clean. Fix:
+   DONT_USE_CELLS in flow/config.mk. Run: bench/fsm_flow.sh, first flow run; every later run
+   shows 0.
+2. **fsm_flow printed slack_slow_ns = 0.000 with the slow corner's timing log missing.** Cause:
+   bash command substitutions do not inherit `set -e`. Fix: `shopt -s inherit_errexit`. Run:
+   the bench's parser run on a copy of the flow's outputs with the log deleted.
+3. **flow/sta.tcl's first version printed 0.000 slack.** Cause: `sta::worst_slack_cmd` returns
+   seconds. Fix: `worst_slack -max` and `-min`. Run: flow/sta.tcl by hand.
