@@ -185,7 +185,7 @@ against the value at the end of a 400 ns hold. The slew ends near 12 ns and the 
 ![calibration](plots/th_ready_code_tt.png)
 
 The trim code through power-up and calibration at tt. Reset is released at 300 ns and the wait
-ends at 2.7 us. Each trial then takes 800 ns, and ready rises at 7.7 us. Plotted by
+ends near 2.8 us. Each trial then takes 800 ns, and ready rises at 7.7 us. Plotted by
 doc/plot_curves.py from th_ready through `make curves`.
 
 ![switch pair](plots/gaybo_switch_pair.png)
