@@ -74,12 +74,13 @@ proc gaybo::read_record {file nrow} {
     return $vals
 }
 
-# Spectrum of a 64-point record, 33 bins from 0 to N/2, each the amplitude of its tone.
-# ngspice's fft scales bin N/2 by 2/N like the others, so a real tone at fs/2 reads twice its
-# amplitude there: that bin is halved.
-proc gaybo::read_spectrum {file} {
+# Spectrum of an N-point record (64 unless given), N/2 + 1 bins from 0 to N/2, each the
+# amplitude of its tone. ngspice's fft scales bin N/2 by 2/N like the others, so a real tone at
+# fs/2 reads twice its amplitude there: that bin is halved.
+proc gaybo::read_spectrum {file {n ""}} {
     variable nsamp
-    lassign [read_wrdata $file 1 [expr {$nsamp / 2 + 1}]] times rows
+    if {$n eq ""} { set n $nsamp }
+    lassign [read_wrdata $file 1 [expr {$n / 2 + 1}]] times rows
     set mags {}
     foreach row $rows { lappend mags [lindex $row 0] }
     lset mags end [expr {[lindex $mags end] / 2.0}]
@@ -105,26 +106,101 @@ proc gaybo::dft_mag {vals} {
     return $out
 }
 
-# Bin of harmonic h of the input bin, folded into 0 .. N/2.
-proc gaybo::alias {h} {
+# |DFT| of a power-of-two record by radix-2 decimation in time, scaled as dft_mag.
+proc gaybo::fft_mag {vals} {
+    set n [llength $vals]
+    set bits 0
+    while {(1 << $bits) < $n} { incr bits }
+    if {$n < 2 || (1 << $bits) != $n} { error "FFT of $n samples: not a power of two" }
+
+    # BIT-REVERSED ORDER
+    set re [lrepeat $n 0.0]
+    set im [lrepeat $n 0.0]
+    for {set i 0} {$i < $n} {incr i} {
+        set r 0
+        set x $i
+        for {set b 0} {$b < $bits} {incr b} {
+            set r [expr {($r << 1) | ($x & 1)}]
+            set x [expr {$x >> 1}]
+        }
+        lset re $r [expr {double([lindex $vals $i])}]
+    }
+
+    # BUTTERFLIES
+    set pi [expr {acos(-1)}]
+    for {set len 2} {$len <= $n} {set len [expr {2 * $len}]} {
+        set half [expr {$len / 2}]
+        for {set j 0} {$j < $half} {incr j} {
+            set wr [expr {cos(2 * $pi * $j / $len)}]
+            set wi [expr {-sin(2 * $pi * $j / $len)}]
+            for {set p $j} {$p < $n} {incr p $len} {
+                set q [expr {$p + $half}]
+                set vr [lindex $re $q]
+                set vi [lindex $im $q]
+                set tr [expr {$wr * $vr - $wi * $vi}]
+                set ti [expr {$wr * $vi + $wi * $vr}]
+                set ur [lindex $re $p]
+                set ui [lindex $im $p]
+                lset re $q [expr {$ur - $tr}]
+                lset im $q [expr {$ui - $ti}]
+                lset re $p [expr {$ur + $tr}]
+                lset im $p [expr {$ui + $ti}]
+            }
+        }
+    }
+
+    set out {}
+    for {set k 0} {$k <= $n / 2} {incr k} {
+        set s [expr {$k == 0 || 2 * $k == $n ? 1.0 / $n : 2.0 / $n}]
+        lappend out [expr {$s * hypot([lindex $re $k], [lindex $im $k])}]
+    }
+    return $out
+}
+
+# A record's own spectrum: the direct sum up to 512 samples, the FFT beyond, where the record
+# must be a power of two long (the direct sum grows as N^2).
+proc gaybo::own_spectrum {vals} {
+    if {[llength $vals] <= 512} { return [dft_mag $vals] }
+    return [fft_mag $vals]
+}
+
+proc gaybo::gcd {a b} {
+    while {$b != 0} { lassign [list $b [expr {$a % $b}]] a b }
+    return $a
+}
+
+# Bin of harmonic h of the input bin, folded into 0 .. N/2 (N and the bin are the 64-sample
+# record's unless given).
+proc gaybo::alias {h {n ""} {bin ""}} {
     variable nsamp
     variable fbin
-    set b [expr {($h * $fbin) % $nsamp}]
-    if {$b > $nsamp / 2} { set b [expr {$nsamp - $b}] }
+    if {$n eq ""} { set n $nsamp }
+    if {$bin eq ""} { set bin $fbin }
+    set b [expr {($h * $bin) % $n}]
+    if {$b > $n / 2} { set b [expr {$n - $b}] }
     return $b
 }
 
 # SFDR, HD2, HD3 (dBc). The spectrum must agree with its own record (a garbled or stale file
 # fails), and the input bin must hold the fundamental. With no spectrum file (the model's
-# record), the spectrum is the record's own DFT.
-proc gaybo::sfdr {recfile specfile} {
+# record), the spectrum is the record's own DFT. A coherent record of n samples (64 unless
+# given) holds its input in bin (31 unless given), which shares no factor with n, so every
+# sample falls on another phase of the input.
+proc gaybo::sfdr {recfile specfile {n ""} {bin ""}} {
     variable nsamp
     variable fbin
-    set vals [read_record $recfile $nsamp]
-    set ref [dft_mag $vals]
-    set mags [expr {$specfile eq "" ? $ref : [read_spectrum $specfile]}]
-    set fund [lindex $mags $fbin]
-    if {$fund <= 0} { error "$recfile: no fundamental in bin $fbin" }
+    if {$n eq ""} { set n $nsamp }
+    if {$bin eq ""} { set bin $fbin }
+    if {![string is integer -strict $n] || $n < 8} { error "record length '$n': not a whole number of at least 8" }
+    if {![string is integer -strict $bin] || $bin < 1 || 2 * $bin >= $n} {
+        error "input bin '$bin': not a whole number between 0 and N/2 = [expr {$n / 2}]"
+    }
+    if {[gcd $n $bin] != 1} { error "input bin $bin shares a factor with $n samples: not a coherent record" }
+    set vals [read_record $recfile $n]
+    set ref [own_spectrum $vals]
+    set mags [expr {$specfile eq "" ? $ref : [read_spectrum $specfile $n]}]
+    set fund [lindex $mags $bin]
+    if {$fund <= 0} { error "$recfile: no fundamental in bin $bin" }
     foreach m $mags r $ref {
         if {abs($m - $r) > 1e-8 * $fund + 1e-4 * abs($r)} {
             error "$specfile does not match the spectrum of $recfile (garbled or stale record)"
@@ -132,15 +208,15 @@ proc gaybo::sfdr {recfile specfile} {
     }
     set worst 0.0
     for {set k 1} {$k < [llength $mags]} {incr k} {
-        if {$k == $fbin} continue
+        if {$k == $bin} continue
         set worst [expr {max($worst, [lindex $mags $k])}]
     }
     if {$worst >= $fund} { error "$specfile: a spur is as large as the fundamental" }
     set db {x {expr {20 * log10($x)}}}
     set floor [expr {$fund * 1e-12}]
     set sfdr [apply $db [expr {$fund / max($worst, $floor)}]]
-    set hd2 [apply $db [expr {max([lindex $mags [alias 2]], $floor) / $fund}]]
-    set hd3 [apply $db [expr {max([lindex $mags [alias 3]], $floor) / $fund}]]
+    set hd2 [apply $db [expr {max([lindex $mags [alias 2 $n $bin]], $floor) / $fund}]]
+    set hd3 [apply $db [expr {max([lindex $mags [alias 3 $n $bin]], $floor) / $fund}]]
     return [list $sfdr $hd2 $hd3 $fund]
 }
 

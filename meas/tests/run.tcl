@@ -241,6 +241,141 @@ case first_valid_garbled {
     if {$rc} { error "clean record refused: $out" }
 }
 
+# COHERENT RECORDS OF ANY LENGTH
+# A held-value record as the decks write it: amp at bin of n, harmonics 2 and 3 at h2 and h3
+# of it (dBc), read at 97 ns of each period from 1.097 us; swap = 1 reads in track.
+proc synth_record {file n bin h2 h3 {swap 0} {amp 0.6}} {
+    set pi [expr {acos(-1)}]
+    set a2 [expr {$amp * 10 ** ($h2 / 20.0)}]
+    set a3 [expr {$amp * 10 ** ($h3 / 20.0)}]
+    set text ""
+    for {set i 0} {$i < $n} {incr i} {
+        set t [expr {1.097e-6 + $i * 100e-9}]
+        set x [expr {2 * $pi * $bin * $i / $n + 0.3}]
+        set v [expr {$amp * sin($x) + $a2 * sin(2 * $x + 1.1) + $a3 * sin(3 * $x - 0.7)}]
+        append text [format "%.9e %.12e %.9e %.1f %.9e %.1f\n" $t $v $t [expr {$swap ? 1.0 : 0.0}] \
+                         $t [expr {$swap ? 0.0 : 1.0}]]
+    }
+    write $file $text
+}
+proc expect_figures {out want} {
+    foreach {name value tol} $want {
+        set v [figure $out $name]
+        if {$v eq "" || abs($v - $value) > $tol} { error "$name = '$v', expected $value +/- $tol: $out" }
+    }
+}
+# 4096 samples (FFT): HD3 at -60 dBc and HD2 at -66 dBc, folded to bins 1853 and 130
+case hd3_long {
+    synth_record long.rec 4096 1983 -66 -60
+    lassign [measure sfdr.tcl -record -n 4096 -bin 1983 long] rc out
+    if {$rc} { error "sfdr.tcl failed on a clean 4096-sample record: $out" }
+    expect_figures $out {hd3_db -60 0.5 hd2_db -66 0.5 sfdr_db 60 0.5 fund_v 0.6 0.001}
+}
+# 100 samples (direct sum), bin 49: HD2 folds to bin 2 and HD3 to bin 47; unequal levels
+# either way round, so a swapped harmonic shows
+case hd3_grid {
+    synth_record grid.rec 100 49 -60 -70
+    lassign [measure sfdr.tcl -record -n 100 -bin 49 grid] rc out
+    if {$rc} { error "sfdr.tcl failed on a clean 100-sample record: $out" }
+    expect_figures $out {hd2_db -60 0.5 hd3_db -70 0.5 sfdr_db 60 0.5}
+    synth_record grid.rec 100 49 -70 -60
+    lassign [measure sfdr.tcl -record -n 100 -bin 49 grid] rc out
+    expect_figures $out {hd2_db -70 0.5 hd3_db -60 0.5 sfdr_db 60 0.5}
+}
+# the whole circuit at bin 11 of 64, with its spectrum as ngspice writes it (2/N at N/2 too)
+case hd3_bin {
+    synth_record pt.rec 64 11 -75 -60
+    set mags [gaybo::dft_mag [gaybo::read_record pt.rec 64]]
+    lset mags end [expr {2 * [lindex $mags end]}]
+    set text ""
+    set k 0
+    foreach m $mags { append text [format "%.6e %.12e\n" [expr {$k * 156250.0}] $m]; incr k }
+    write pt.spec $text
+    lassign [measure sfdr.tcl -bin 11 pt] rc out
+    if {$rc} { error "sfdr.tcl -bin 11 failed on a clean record: $out" }
+    expect_figures $out {hd3_db -60 0.5 hd2_db -75 0.5 sfdr_db 60 0.5}
+    lassign [measure sfdr.tcl pt] rc out
+    if {$rc == 0} { error "bin 11 record read as bin 31: $out" }
+    synth_record pt.rec 64 11 -75 -50
+    lassign [measure sfdr.tcl -bin 11 pt] rc out
+    if {$rc == 0} { error "stale spectrum read at bin 11: $out" }
+}
+case garbled_long {
+    synth_record long.rec 4096 1983 -66 -60
+    set lines [split [string trimright [slurp long.rec] \n] \n]
+    write long.rec [join [lrange $lines 0 end-1] \n]\n
+    lassign [measure sfdr.tcl -record -n 4096 -bin 1983 long] rc out
+    if {$rc == 0} { error "short record read: $out" }
+    write long.rec [join [lreplace $lines 2000 2000 "garbage here"] \n]\n
+    lassign [measure sfdr.tcl -record -n 4096 -bin 1983 long] rc out
+    if {$rc == 0} { error "garbled record read: $out" }
+    write long.rec [join $lines \n]\n
+    foreach {bin why} {1981 "the wrong bin" 1984 "a bin sharing a factor with N" 2048 "bin N/2" 0 "bin 0"} {
+        lassign [measure sfdr.tcl -record -n 4096 -bin $bin long] rc out
+        if {$rc == 0} { error "record read at $why: $out" }
+    }
+    synth_record long.rec 4096 1983 -66 -60 1
+    lassign [measure sfdr.tcl -record -n 4096 -bin 1983 long] rc out
+    if {$rc == 0 || [figure $out sfdr_db] ne ""} { error "swapped phases not caught: $out" }
+    synth_record odd.rec 1000 333 -66 -60
+    lassign [measure sfdr.tcl -record -n 1000 -bin 333 odd] rc out
+    if {$rc == 0} { error "1000-sample record read past the direct sum: $out" }
+}
+
+# TRIM STEP
+# null at code 0, 63 and 32 of trim_span's log
+proc trim_log {file n0 n63 n32} {
+    write $file "span_mv = 24.6\nnull32_mv = $n32\ntrim_span info: null0_mv $n0 null63_mv $n63 cal_shift_lsb -0.5\n"
+}
+case trim_step {
+    trim_log nom.log -25.2 25.2 0.0
+    trim_log s1.log -26.0 24.4 1.0
+    trim_log s2.log -24.4 26.0 -1.0
+    trim_log s3.log -25.2 25.2 0.0
+    lassign [measure trim_step.tcl nom.log s1.log s2.log s3.log] rc out
+    if {$rc} { error "trim_step.tcl failed on clean logs: $out" }
+    expect_figures $out {lsb_mv 0.8 1e-6 lsb_sigma_pct 0 1e-6 null32_sigma_mv 1.0 1e-6 samples 3 0}
+    trim_log s3.log -27.72 27.72 0.0
+    lassign [measure trim_step.tcl nom.log s1.log s2.log s3.log] rc out
+    if {$rc} { error "trim_step.tcl failed on clean logs: $out" }
+    # steps 0.8, 0.8, 0.88: mean 0.82667, sigma 0.046188
+    expect_figures $out {lsb_mv 0.8 1e-6 lsb_sigma_pct 5.5873 1e-3}
+    trim_log s3.log 25.2 -25.2 0.0
+    lassign [measure trim_step.tcl nom.log s1.log s2.log s3.log] rc out
+    if {$rc == 0} { error "a falling trim step read: $out" }
+    lassign [measure trim_step.tcl nom.log s1.log missing.log] rc out
+    if {$rc == 0} { error "a missing sample log read: $out" }
+    write s2.log "span_mv = 24.6\n"
+    lassign [measure trim_step.tcl nom.log s1.log s2.log] rc out
+    if {$rc == 0} { error "a log with no nulls read: $out" }
+}
+
+# CALIBRATION DRAWS
+case cal_stats {
+    set rows {
+        "1 -1.10 0.786 33 -0.398 -0.437 0 76"
+        "2 1.58 0.790 30 0.003 1.604 0 76"
+        "3 -1.19 0.796 33 -0.495 -1.650 0 76"
+        "4 0.00 0.793 63 0.004 0.004 1 76"
+    }
+    foreach order {0 1} {
+        set r [expr {$order ? [lreverse $rows] : $rows}]
+        write cal.txt "# draw vos_mv lsb_mv code residual_lsb held_mv wraps ready_cycles\n[join $r \n]\n"
+        lassign [measure cal_stats.tcl cal.txt 4 1.5] rc out
+        if {$rc} { error "cal_stats.tcl failed on a clean table: $out" }
+        expect_figures $out {offset_max_mv 1.65 1e-6 over_limit 2 0 code_min 30 0 code_max 63 0 code_ends 1 0 wraps 1 0 residual_max_lsb 0.495 1e-6}
+        if {![string match "*draw 3 (code 33)*" $out]} { error "worst draw not named: $out" }
+    }
+    lassign [measure cal_stats.tcl cal.txt 5 1.5] rc out
+    if {$rc == 0} { error "a short table read: $out" }
+    write cal.txt "[join [lreplace $rows 1 1 "2 1.58 0.790 30 0.003 nan 0 76"] \n]\n"
+    lassign [measure cal_stats.tcl cal.txt 4 1.5] rc out
+    if {$rc == 0} { error "nan in the table read: $out" }
+    write cal.txt "[join [lreplace $rows 2 2 "garbage here"] \n]\n"
+    lassign [measure cal_stats.tcl cal.txt 4 1.5] rc out
+    if {$rc == 0} { error "garbled table read: $out" }
+}
+
 set known {}
 set mf [file join $here misses]
 if {[file exists $mf]} {
