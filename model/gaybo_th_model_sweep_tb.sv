@@ -1,0 +1,66 @@
+// The model's coherent held-value records at any input frequency, amplitude and length.
+`timescale 1ns/1ps
+module gaybo_th_model_sweep_tb;
+  `include "params.svh"
+  localparam real FS = 10.0e6;     // Hz
+  localparam int  LEAD = 8;        // periods before the record
+
+  // RECORD SETTINGS
+  // +n=N +bin=K +amp=A +rec=FILE: N held values of a K/N x 10 MS/s sine, A peak on each side
+  int    n = 64, bin = 31;
+  real   amp = 0.3;                // V, full scale
+  real   fin;
+  string file = "sweep.rec";
+
+  logic ph1 = 1'b0, ph2 = 1'b0;
+  logic cmp;
+  real vinp = 0.9, vinn = 0.9, outp, outn;
+
+  gaybo_th_model #(
+      .G0P(G0P), .G1P(G1P), .G2P(G2P), .G3P(G3P), .G0N(G0N), .G1N(G1N), .G2N(G2N), .G3N(G3N),
+      .K(K), .CL(CL), .CCH(CCH), .CGD(CGD),
+      .DT2(DT2), .BETA(BETA), .E0(E0), .E1(E1), .E2(E2), .E3(E3), .E4(E4), .E5(E5), .TAU(TAU),
+      .SLEW(SLEW), .VOCM(VOCM), .A1(A1), .VOS(VOS)
+  ) dut (
+      .vinp, .vinn, .ph1, .ph2, .cal(1'b0), .ota_rst(1'b0), .cmp_en(1'b0), .trim(6'd32),
+      .outp, .outn, .cmp
+  );
+
+  // CLOCKS
+  // ph1 high 0 .. 48 ns, ph2 high 49 .. 98 ns of each 100 ns period
+  always begin
+    ph1 = 1'b1; #48; ph1 = 1'b0; #1; ph2 = 1'b1; #49; ph2 = 1'b0; #2;
+  end
+
+  // SOURCE AND RECORD
+  // 200 ohm per side is the model's RS. Each value is read 1 ns before ph2 falls and written as
+  // ngspice's wrdata would (value, track, hold).
+  int fh;
+  initial begin
+    void'($value$plusargs("n=%d", n));
+    void'($value$plusargs("bin=%d", bin));
+    void'($value$plusargs("amp=%f", amp));
+    void'($value$plusargs("rec=%s", file));
+    fin = FS * bin / n;
+    fh = $fopen(file, "w");
+    if (fh == 0) $fatal(1, "cannot write %s", file);
+    $display("fin_hz = %.6f", fin);
+    fork
+      forever begin
+        #0.01;
+        vinp = 0.9 + amp * $sin(6.283185307179586 * fin * $realtime * 1e-9);
+        vinn = 0.9 - amp * $sin(6.283185307179586 * fin * $realtime * 1e-9);
+      end
+      begin
+        #(LEAD * 100 + 97);
+        for (int k = 0; k < n; k++) begin
+          $fdisplay(fh, "%.9e %.12e %.9e %.1f %.9e %.1f", $realtime * 1e-9, outp - outn,
+                    $realtime * 1e-9, ph1 ? 1.0 : 0.0, $realtime * 1e-9, ph2 ? 1.0 : 0.0);
+          #100;
+        end
+        $fclose(fh);
+        $finish;
+      end
+    join
+  end
+endmodule
