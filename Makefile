@@ -118,7 +118,7 @@ sfdr_row = awk -v lead="$(2)" '/^sfdr_db = /{s=$$3} /^hd2_db = /{h2=$$3} /^hd3_d
   END { if (s == "" || h2 == "" || h3 == "") exit 1; print lead, s, h2, h3 }' $(1)
 
 .PRECIOUS: $(RECORDS)/%/params.svh $(RECORDS)/%/trim.txt $(RECORDS)/%/trim.svh \
-  $(RECORDS)/%/sweep.vvp $(RECORDS)/%/cal.vvp
+  $(RECORDS)/%/sweep.vvp $(RECORDS)/%/cal.vvp $(RECORDS)/%/cal.txt
 
 # signoff sim also exits 1 when a row of the bench is missed: the records are still made from
 # such a run and its miss is printed, but a run with no figures stops them.
