@@ -176,6 +176,14 @@ The FSM (rtl/gaybo_cal_fsm.sv) has four checks:
 Spectrum of the 64 held samples of the whole circuit at tt with a full-scale 4.84375 MHz input
 (th_sfdr through `make`, plotted by doc/plot_spectrum.py).
 
+![SFDR against frequency](plots/model_sfdr_freq.png)
+
+SFDR against input frequency, full scale, from the model at the four corners, with the whole
+circuit's points at tt (extracted pair). The curve is flat: the hold stage's static curve sets
+HD3 at every frequency, and the switch's kernels stay near -136 dBc. The model's amplitude
+sweep and a 4096-sample spectrum are in doc/model_records.md, with the commands that made them
+(`make model-records`, `make th-sfdr-points`, `make records-plots`).
+
 ![step](plots/th_step_tt.png)
 
 The held output after a full-scale step (-0.6 to +0.6 V differential) at tt, and its error
