@@ -3,7 +3,7 @@
 
 Usage: plot_spectrum.py RUN_DIR/NAME TITLE OUT.png
 Reads NAME.spec (ngspice's fft of the record, as written by the bench) and draws the bins in
-dBFS against frequency (bin k of 64 at 10 MS/s is k x 156.25 kHz). Generated plots are
+dBFS against frequency, bin N/2 halved as meas/gaybo_meas.tcl does (bin k of 64 at 10 MS/s is k x 156.25 kHz). Generated plots are
 committed under doc/plots with this script as their generator.
 """
 import sys
@@ -25,6 +25,9 @@ def main() -> int:
     if len(mag) != N // 2 + 1 or not np.all(np.isfinite(mag)):
         print(f"plot_spectrum: {base}.spec is not a 33-bin spectrum", file=sys.stderr)
         return 1
+    # ngspice scales bin N/2 by 2/N like the others, so a tone at fs/2 reads twice its amplitude
+    mag = mag.copy()
+    mag[-1] /= 2
     full_scale = 0.6  # differential peak at full scale, V
     db = 20 * np.log10(np.maximum(mag, 1e-12) / full_scale)
     f = np.arange(len(mag)) * FS / N / 1e6
