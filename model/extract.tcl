@@ -105,7 +105,7 @@ proc at_time {rows t col} {
         set d [expr {abs([lindex $r 0] - $t)}]
         if {$d < $dbest} { set dbest $d; set best [lindex $r $col] }
     }
-    if {$dbest > 0.6e-9} { fail "extract_switch.rec has no point near $t s" }
+    if {$dbest > 0.6e-9} { fail "a record has no point near $t s" }
     return $best
 }
 set gp {}; set gn {}
@@ -174,7 +174,7 @@ set SLEW [figure $log "hold slew_v_ns"]
 set TAU [figure $log "hold tau_ns"]
 set p1e_rate [figure $log "hold p1e_fall_v_ns"]
 # The top plate sits Ron_S2 Cs dV/dt above vcmi in track, so S2 opens that over the gate's fall
-# rate later: each side's sample moves by Ron_S2 Cs / rate (dV/dt)^2, in ns^2/V.
+# rate earlier: each side's sample moves by -Ron_S2 Cs / rate (dV/dt)^2; DT2 in ns^2/V.
 set DT2 [expr {$ron_s2 * $cs * 1e9 / $p1e_rate}]
 
 # OUTPUT
@@ -186,7 +186,8 @@ puts $fh "// gaybo_th_model's parameters at $corner, written by model/extract.tc
 foreach n $names { puts $fh [format "localparam real %s = %.9g;" $n [set $n]] }
 close $fh
 foreach n $names { puts [format "%s = %.6g" $n [set $n]] }
-foreach n {VTH0} { puts [format "%s = %.6g" $n [set $n]] }
+# threshold by linear extrapolation from the operating point, for information
+puts [format "vth0_extrapolated = %.4f" $VTH0]
 puts [format "vgs_op = %.4f" $vgs_op]
 puts [format "ct = %.4g" $ct]
 puts [format "cs = %.4g" $cs]

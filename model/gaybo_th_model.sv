@@ -16,7 +16,7 @@ module gaybo_th_model #(
     parameter real VCM_IN = 0.9,   // input common mode, the kernels' origin
     parameter real CCH = 13.0e-15, // channel charge per volt of overdrive, W L Cox, F
     parameter real CGD = 5.0e-15,  // gate-drain overlap, F
-    // SAMPLING INSTANT: S2 opens DT0 after ph1 falls, later by DT2 per V/ns of input slope
+    // SAMPLING INSTANT: S2 opens DT0 after ph1 falls, earlier by DT2 per V/ns of input slope
     parameter real DT0 = 0.0,      // ns
     parameter real DT2 = 0.0,      // ns per V/ns
     // HOLD STAGE: closed-loop static curve, held error e(vs) = E0 + E1 vs + ... + E5 vs^5 at code 32
@@ -103,14 +103,12 @@ module gaybo_th_model #(
   endfunction
 
   // SAMPLING INSTANT
-  // S2 opens on phi1e, DT0 after ph1 falls; the top plate's excursion with the input slope
-  // moves the instant by DT2 per V/ns, and each side's sample moves by dt dV/dt.
-  real tfall;
+  // S2 opens on phi1e, DT0 after ph1 falls. The top plate rises with the input slope, so S2
+  // opens DT2 per V/ns earlier, and each side's sample moves by -DT2 (dV/dt)^2, even order.
   always @(negedge ph1) if (!cal) begin
-    tfall = $realtime;
     #(DT0);
-    vs_p = v1[0] + v2[0] + v3[0] + DT2 * dvb[0] * dvb[0];
-    vs_n = v1[1] + v2[1] + v3[1] + DT2 * dvb[1] * dvb[1];
+    vs_p = v1[0] + v2[0] + v3[0] - DT2 * dvb[0] * dvb[0];
+    vs_n = v1[1] + v2[1] + v3[1] - DT2 * dvb[1] * dvb[1];
   end
 
   always @(posedge ph2) if (!cal) vt = hold_target(vs_p - vs_n);
