@@ -26,18 +26,21 @@ whole-circuit transient through ngspice's d_cosim with Verilator.
 Files: `spice/` one block a file (`gaybo_th.spice` is the top, with the hold-stage switches
 and the FSM's bridges; `gaybo_switch_well.spice` holds the junctions of the drawn pair's
 isolated wells), `layout/` the Magic script that draws the switch pair, `rtl/` the FSM, its
-d_cosim wrapper and its RTL bench, `bench/` the decks and command benches, `meas/` the Tcl
-measurements and their tests, `tests/cases/` the test inputs and the planted faults,
-`signoff/` the two sign-off configurations, `doc/` the datasheet, the review table and the
+d_cosim wrapper and its benches, `model/` the real-number model, its testbenches and its
+parameter extraction, `flow/` the FSM's OpenROAD flow on sky130hd with Magic and Netgen
+checks, `bench/` the decks and command benches, `meas/` the Tcl measurements and their tests,
+`tests/cases/` the test inputs and the planted faults, `signoff/` the two sign-off
+configurations, `doc/` the datasheet, the model's long records, the review table and the
 failure notes.
 
 ## Results
 
-Figures from the CI run of commit 24575cb on a clean clone (2026-12-25, `.ci/run`, 8 cores):
+Figures from the CI run of commit f8ec516 on a clean clone (2026-12-25, `.ci/run`, 8 cores):
 `signoff run signoff/gaybo.toml` and `signoff run signoff/gaybo_switch_pair.toml` through
 `make test`. The switch pair is drawn and simulated as Magic's C-only extraction (extracted),
 with its well junctions beside it as a schematic; every other block is a transistor-level
-schematic, and the FSM runs in d_cosim. The verdict of the two runs is the sign-off, not this
+schematic, and the FSM runs in d_cosim. The model's figures are the real-number model's, from
+parameters extracted at the same corner. The verdict of the two runs is the sign-off, not this
 table.
 
 | row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | view | status |
@@ -52,15 +55,18 @@ table.
 | trim_span | trim span, input-referred, smaller side (trim_span) | >= 20 mV | 24.63 | 21.06 | 26.45 | 27.60 | schematic | met |
 | th_ready | ready after reset release, power-up included (th_ready) | <= 10 us | 7.40 | 7.40 | 7.40 | 7.40 | extracted pair | met |
 | no_early_valid | samples flagged valid before calibration ends (th_ready) | <= 0 | 0 | 0 | 0 | 0 | extracted pair | met |
-| no_wrap | trim code wraps, RTL bench, three random starts (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
+| no_wrap | trim code wraps, the FSM's bench around the model, three random starts (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
 | th_noise | output noise in hold, sampled kT/C plus OTA, at 85 C (th_noise) | <= 180 uV | 148.2 | 143.7 | 143.7 | 155.0 | schematic | met |
 | th_idd | supply current at 10 MS/s, reference included (th_supply) | <= 1.1 mA | 0.492 | | | | extracted pair | met |
 | hold_pm | phase margin of the hold loop (ota_ac) | >= 60 deg | 72.2 | 69.1 | 72.3 | 73.8 | schematic | met |
 | cmfb_settle | output CM against vocm 2 us after power-up (ota_cmfb_tran) | -20 .. 20 mV | 0.25 | -0.12 | 10.68 | 0.10 | schematic | met |
-| fsm_bench | failures in the FSM's RTL bench (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
-| model_match | model SFDR against the whole circuit | <= 3 dB | | | | | model | pending: the model is not built yet |
-| model_sfdr | model SFDR at tt (stretch) | >= 70 dBc | | | | | model | pending: the model is not built yet |
-| fsm_reset, fsm_routed, fsm_slack_slow, fsm_slack_fast | the FSM's reset test and routed flow | | | | | | logic | pending: not built yet |
+| fsm_bench | failures in the FSM's bench around the model (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
+| model_match | \|model SFDR - whole-circuit SFDR\| at 4.84 MHz full scale (model) | <= 3 dB | 1.00 | 2.32 | 0.90 | 0.16 | model against extracted pair | met |
+| model_sfdr | model SFDR at tt, stretch (model) | >= 70 dBc | 103.6 | | | | model | met |
+| fsm_reset | unknown outputs in the reset test, RTL and gate level, Icarus (fsm_reset) | <= 0 | 0 (no corner) | | | | logic | met |
+| fsm_routed | DRC, Magic DRC, antenna, unrouted and LVS violations of the routed FSM (fsm_flow) | <= 0 | 0 (no corner) | | | | logic, sky130hd | met |
+| fsm_slack_slow | worst slack at ss_100C_1v60, 5% derate (fsm_flow) | >= 0 ns | 0.831 | | | | logic, routed | met |
+| fsm_slack_fast | worst slack at ff_n40C_1v95, 5% derate (fsm_flow) | >= 0 ns | 0.226 | | | | logic, routed | met |
 
 Rows of the project's own, in signoff/gaybo.toml:
 
@@ -78,14 +84,17 @@ Rows of the project's own, in signoff/gaybo.toml:
 The drawn pair's own configuration signs off with zero
 DRC errors, an LVS match (42 devices), an area of 3616 um2 (70.9 x 50.2 um) and two planted
 faults caught (a via left out of the drawing, caught by LVS; the well junctions reversed,
-caught by switch_sfdr). The open items, each with its reason, are in `signoff/pending`, which
-`make test` prints. The datasheet is `doc/datasheet.md`; the review table, each failing case
-with its fix and the run that covers it, is `doc/design_review.rst`; design failures met on
-the way are in `doc/failures.md`.
+caught by switch_sfdr). The whole circuit's configuration catches two more: the OTA's NMOS
+cascodes drawn at L = 3 um (hold_pm) and the FSM's ota_rst left out of trials 2 to 6
+(fsm_bench). The one open item, a tool limit with its reason, is in `signoff/pending`, which
+`make test` prints. The datasheet is `doc/datasheet.md` and the model's long records are in
+`doc/model_records.md`. The review table, with each failing case, its fix and the run that
+covers it, is `doc/design_review.rst`. Design failures met on the way are in
+`doc/failures.md`.
 
-The CI run took 18.4 minutes of wall time and 121.1 CPU-minutes for `make test` on 8 cores;
-`.ci/run` prints both. signoff/gaybo_switch_pair.toml ended SIGNOFF PASS and
-signoff/gaybo.toml SIGNOFF OPEN, every open item on the pending list.
+The CI run took 19.8 minutes of wall time and 144.5 CPU-minutes for `make test` on 8 cores;
+`.ci/run` prints both. Both signoff/gaybo_switch_pair.toml and signoff/gaybo.toml ended
+SIGNOFF PASS.
 
 ## Use
 
@@ -94,6 +103,14 @@ kit in `$PDK_ROOT`), two commands do all the set-up:
 
     make         # the main job: the whole circuit at tt (th_sfdr), its SFDR, doc/plots/th_sfdr_tt.png
     make test    # the measurement tests, then both sign-off configurations; prints signoff/pending
+
+Runs too long for CI are make targets, with their figures in the docs:
+
+| target | what it runs | figures in |
+|---|---|---|
+| `make model-records`, `make th-sfdr-points`, `make records-plots` | the model's SFDR against frequency and amplitude at every corner, a long spectrum, calibration over 1000 drawn offsets a corner; the whole circuit at four other input frequencies | doc/model_records.md |
+| `make th-reset` | the whole circuit at tt with reset asserted after ready and again in the search | doc/datasheet.md (Logic) |
+| `make curves` | th_step and th_ready at tt, for the datasheet's step and calibration curves | doc/datasheet.md (Curves) |
 
 `make` builds the FSM's d_cosim library into `build/cosim` (Verilator through `ngspice vlnggen`),
 draws the switch pair into `build/layout` (Magic) and installs matplotlib from PyPI into

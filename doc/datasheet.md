@@ -53,7 +53,7 @@ sample.
 ## Key parameters
 
 Min, typical (tt) and max over the four corners of the specification, from the CI run of
-commit 24575cb named in the README. "Extracted pair" means the switch pair as Magic's C-only
+commit f8ec516 named in the README. "Extracted pair" means the switch pair as Magic's C-only
 extraction with every other block as a schematic.
 
 | parameter | min | typ | max | limit | view, bench |
@@ -71,6 +71,9 @@ extraction with every other block as a schematic.
 | largest gate voltage, sampling path | 1.720 V | 1.822 V | 1.922 V (ff_hot) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
 | largest gate voltage at 1.9 V, -40 C | | 1.926 V | 1.934 V (sf) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
 | hold-loop phase margin | 69.1 deg (ss_cold) | 72.2 deg | 73.8 deg | >= 60 deg | schematic, ota_ac |
+| model SFDR against the whole circuit's, same stimulus | 0.16 dB (ff_hot) | 1.00 dB | 2.32 dB (ss_cold) | <= 3 dB | model, model |
+| model SFDR at tt | | 103.6 dBc | | >= 70 dBc (stretch) | model, model |
+| FSM slack, 5% derate | 0.226 ns (fast) | | 0.831 ns (slow) | >= 0 ns | routed, fsm_flow |
 | switch pair area | | 3616 um2 | | | drawn, 70.9 x 50.2 um |
 
 ## Model
@@ -114,8 +117,9 @@ th_sfdr's stimulus (Icarus) and its own whole-circuit run, all at one corner.
 | ss_hot | 84.8 dBc | 83.9 dBc | 0.9 dB |
 | ff_hot | 95.1 dBc | 95.0 dBc | 0.2 dB |
 
-These figures come from `signoff sim signoff/gaybo.toml model` at each corner, on commit
-43b6d8f. The worst spur is HD3 at every corner, and it comes from the hold stage.
+These figures come from the bench `model` in the CI run of commit f8ec516. Runs of
+`signoff sim signoff/gaybo.toml model` at each corner on commit 43b6d8f gave the same. The
+worst spur is HD3 at every corner, and it comes from the hold stage.
 
 The switch's own kernels matter little in the product:
 
@@ -123,9 +127,10 @@ The switch's own kernels matter little in the product:
   cancels it.
 - With the sampling errors of eqs. (20)-(22), the switch alone onto 2 pF gives -108 to
   -130 dBc.
-- Measured alone (switch_sfdr), the pair reads 79-84 dBc. That figure is set by its turn-off
-  edge, the fifth error source of the paper, which eqs. (20)-(22) leave out. In the product the
-  top plate sets the instant, so that edge does not count.
+- Measured alone (switch_sfdr), the pair reads 79-84 dBc. That figure is set by something
+  eqs. (20)-(22) leave out, such as the gate's finite fall time (the paper's fifth error
+  source) or the drain junction's charge. We did not run a case that tells which one. In the
+  product the top plate sets the instant, so S1's opening does not count.
 
 ### Load capacitance
 
