@@ -148,7 +148,7 @@ A slip in the OTA is caught and moves the model's figure as well. The planted fa
 circuit_ota_cascode_length draws the NMOS cascodes at L = 3 um. It fails hold_pm at 53.7
 degrees (tt) and 53.3 degrees (ss_hot). At tt the whole circuit's SFDR falls to 80.0 dBc and
 the model follows to 79.7 dBc. These figures come from `signoff sim` of ota_ac and of model on
-a patched copy.
+a patched copy. CI's fault run catches the fault through hold_pm.
 
 ## Logic
 
@@ -159,8 +159,8 @@ The FSM (rtl/gaybo_cal_fsm.sv) has four checks:
   at every decision boundary, and offsets beyond it up to +/-1 V. They also cover a comparator
   stuck at 0 and at 1, a noisy comparator (1 and 50 mV rms), the test pin, and reset in the
   wait, mid-trial and after ready. Results: failures 0, wraps 0, ready 75 cycles after release.
-  The planted fault logic_trial_reset leaves ota_rst out of trials 2 to 6 and fails with 1337
-  misses.
+  The planted fault logic_trial_reset leaves ota_rst out of trials 2 to 6. On a patched copy
+  the bench gave 1337 misses, and CI's fault run catches it.
 - **Reset test** (bench `fsm_reset`, Icarus). It runs the RTL and a gate-level netlist that
   the bench synthesises with Yosys. Every flop starts unknown, and every output is checked on a
   1 ns strobe through seven reset sequences. Result: 0 unknown outputs.
