@@ -94,7 +94,8 @@ covers it, is `doc/design_review.rst`. Design failures met on the way are in
 
 The CI run took 19.8 minutes of wall time and 144.5 CPU-minutes for `make test` on 8 cores;
 `.ci/run` prints both. Both signoff/gaybo_switch_pair.toml and signoff/gaybo.toml ended
-SIGNOFF PASS.
+SIGNOFF PASS, and so did `signoff run --release` of each on the same commit (18.3 minutes for
+the whole circuit's).
 
 ## Use
 

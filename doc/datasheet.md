@@ -121,7 +121,8 @@ These figures come from the bench `model` in the CI run of commit f8ec516. Runs 
 `signoff sim signoff/gaybo.toml model` at each corner on commit 43b6d8f gave the same. The
 worst spur is HD3 at every corner, and it comes from the hold stage.
 
-The switch's own kernels matter little in the product:
+The switch's own kernels matter little in the product. These figures are printed by the bench
+`model` in the release run of f8ec516:
 
 - Track-mode HD3 at 4.84 MHz is -135 to -136 dBc. HD2 is -99 to -107 dBc a side, and the pair
   cancels it.
