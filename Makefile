@@ -151,8 +151,8 @@ $(RECORDS)/%/trim.svh: $(RECORDS)/%/trim.txt
 	  l * 1e-3, s / 100 }' $< > $@.tmp
 	mv $@.tmp $@
 
-$(RECORDS)/%/sweep.vvp: $(RECORDS)/%/params.svh model/gaybo_th_model.sv model/gaybo_th_model_sweep_tb.sv
-	iverilog -g2012 -I $(@D) -o $@ model/gaybo_th_model.sv model/gaybo_th_model_sweep_tb.sv
+$(RECORDS)/%/sweep.vvp: $(RECORDS)/%/params.svh model/gaybo_th_model.sv model/gaybo_th_model_tb.sv
+	iverilog -g2012 -I $(@D) -o $@ model/gaybo_th_model.sv model/gaybo_th_model_tb.sv
 
 $(RECORDS)/%/cal.vvp: $(RECORDS)/%/params.svh $(RECORDS)/%/trim.svh rtl/gaybo_cal_fsm.sv \
   model/gaybo_th_model.sv model/gaybo_th_model_cal_tb.sv

@@ -24,7 +24,7 @@ sed 's/^/# /' extract.log
 # MODEL
 iverilog -g2012 -I . -o model.vvp "$root/model/gaybo_th_model.sv" "$root/model/gaybo_th_model_tb.sv" \
   > iverilog.log 2>&1 || { cat iverilog.log >&2; echo "model: Icarus build failed" >&2; exit 1; }
-vvp -n model.vvp +rec=model.rec > vvp.log 2>&1 || { cat vvp.log >&2; echo "model: Icarus run failed" >&2; exit 1; }
+vvp -n model.vvp +analysis +rec=model.rec > vvp.log 2>&1 || { cat vvp.log >&2; echo "model: Icarus run failed" >&2; exit 1; }
 grep -E '^(volterra_[a-z0-9_]+|cl_[a-z0-9_]+) = [-0-9.eE+]+$' vvp.log \
   || { cat vvp.log >&2; echo "model: the model printed no kernel figures" >&2; exit 1; }
 tclsh "$root/meas/sfdr.tcl" -record model > model_sfdr.log 2>&1 \

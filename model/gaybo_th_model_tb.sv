@@ -1,15 +1,21 @@
-// The model's SFDR record: the th_sfdr stimulus (4.84375 MHz full scale, 10 MS/s) and 64 held values.
+// The model's coherent held-value records at any input frequency, amplitude and length, and its kernel figures.
 `timescale 1ns/1ps
 module gaybo_th_model_tb;
   `include "params.svh"
-  parameter real FIN = 4.84375e6;  // Hz
-  parameter real AMP = 0.3;        // peak of each side, V
-  parameter int  LEAD = 8;         // periods before the record
-  parameter int  N = 64;
+  localparam real FS = 10.0e6;     // Hz
+  localparam int  LEAD = 8;        // periods before the record
+
+  // RECORD SETTINGS
+  // +n=N +bin=K +amp=A +rec=FILE: N held values of a K/N x 10 MS/s sine, A peak on each side;
+  // the defaults are th_sfdr's stimulus. +analysis also prints the kernel figures.
+  int    n = 64, bin = 31;
+  real   amp = 0.3;                // V, full scale
+  real   fin;
+  string file = "model.rec";
 
   logic ph1 = 1'b0, ph2 = 1'b0;
   logic cmp;
-  real vinp, vinn, outp, outn;
+  real vinp = 0.9, vinn = 0.9, outp, outn;
 
   gaybo_th_model #(
       .G0P(G0P), .G1P(G1P), .G2P(G2P), .G3P(G3P), .G0N(G0N), .G1N(G1N), .G2N(G2N), .G3N(G3N),
@@ -27,51 +33,60 @@ module gaybo_th_model_tb;
     ph1 = 1'b1; #48; ph1 = 1'b0; #1; ph2 = 1'b1; #49; ph2 = 1'b0; #2;
   end
 
-  // SOURCE
-  // 200 ohm per side is the model's RS
-  always #0.01 begin
-    vinp = 0.9 + AMP * $sin(6.283185307179586 * FIN * $realtime * 1e-9);
-    vinn = 0.9 - AMP * $sin(6.283185307179586 * FIN * $realtime * 1e-9);
-  end
-
   // ANALYSIS
   // The switch's own kernels at the input frequency: in the product (the top plate sets the
   // instant, so only the track-mode kernels count) and alone onto 2 pF (its opening sets the
   // instant, so the sampling errors count too), and the loads from 0.01 pF to 1 nF for which the
   // latter meets 72 dBc (a bound at an end of that scan is the scan's).
   real hd2, hd3, cl, cl_lo, cl_hi;
-  initial begin
-    dut.kernels(FIN, AMP, CL, G0P, G1P, G2P, G3P, 1'b0, hd2, hd3);
+  task automatic analysis();
+    dut.kernels(fin, amp, CL, G0P, G1P, G2P, G3P, 1'b0, hd2, hd3);
     $display("volterra_hd2_db = %.2f", hd2);
     $display("volterra_hd3_db = %.2f", hd3);
-    dut.kernels(FIN, AMP, 2.0e-12, G0P, G1P, G2P, G3P, 1'b1, hd2, hd3);
+    dut.kernels(fin, amp, 2.0e-12, G0P, G1P, G2P, G3P, 1'b1, hd2, hd3);
     $display("volterra_switch_hd3_db = %.2f", hd3);
     $display("cl_eq23_ff = %.4f", dut.cl_eq23(G1P) * 1e15);
     cl_lo = -1.0; cl_hi = -1.0;
     for (int i = 0; i <= 200; i++) begin
       cl = 0.01e-12 * 10.0 ** (i / 40.0);
-      dut.kernels(FIN, AMP, cl, G0P, G1P, G2P, G3P, 1'b1, hd2, hd3);
+      dut.kernels(fin, amp, cl, G0P, G1P, G2P, G3P, 1'b1, hd2, hd3);
       if (hd3 <= -72.0 && cl_lo < 0) cl_lo = cl;
       if (hd3 <= -72.0) cl_hi = cl;
     end
     $display("cl_min_pf = %.3f", cl_lo * 1e12);
     $display("cl_max_pf = %.3f", cl_hi * 1e12);
-  end
+  endtask
 
-  // RECORD
-  // read 1 ns before ph2 falls, written as ngspice's wrdata would (value, track, hold)
-  string file;
+  // SOURCE AND RECORD
+  // 200 ohm per side is the model's RS. Each value is read 1 ns before ph2 falls and written as
+  // ngspice's wrdata would (value, track, hold).
   int fh;
   initial begin
-    if (!$value$plusargs("rec=%s", file)) file = "model.rec";
+    void'($value$plusargs("n=%d", n));
+    void'($value$plusargs("bin=%d", bin));
+    void'($value$plusargs("amp=%f", amp));
+    void'($value$plusargs("rec=%s", file));
+    fin = FS * bin / n;
+    if ($test$plusargs("analysis")) analysis();
     fh = $fopen(file, "w");
-    #(LEAD * 100 + 97);
-    for (int k = 0; k < N; k++) begin
-      $fdisplay(fh, "%.9e %.12e %.9e %.1f %.9e %.1f", $realtime * 1e-9, outp - outn,
-                $realtime * 1e-9, ph1 ? 1.0 : 0.0, $realtime * 1e-9, ph2 ? 1.0 : 0.0);
-      #100;
-    end
-    $fclose(fh);
-    $finish;
+    if (fh == 0) $fatal(1, "cannot write %s", file);
+    $display("fin_hz = %.6f", fin);
+    fork
+      forever begin
+        #0.01;
+        vinp = 0.9 + amp * $sin(6.283185307179586 * fin * $realtime * 1e-9);
+        vinn = 0.9 - amp * $sin(6.283185307179586 * fin * $realtime * 1e-9);
+      end
+      begin
+        #(LEAD * 100 + 97);
+        for (int k = 0; k < n; k++) begin
+          $fdisplay(fh, "%.9e %.12e %.9e %.1f %.9e %.1f", $realtime * 1e-9, outp - outn,
+                    $realtime * 1e-9, ph1 ? 1.0 : 0.0, $realtime * 1e-9, ph2 ? 1.0 : 0.0);
+          #100;
+        end
+        $fclose(fh);
+        $finish;
+      end
+    join
   end
 endmodule

@@ -13,7 +13,7 @@ The closest approach to a limit is the model's 83.9 dBc at ss_hot against the wh
 
 | target | what it runs | time (this machine, `make -j2`) |
 |---|---|---|
-| `make model-records` | at each corner: the bench `model` through `signoff sim` (extraction, the model's 64-sample record, its own whole-circuit th_sfdr run), trim_span with its 8 mismatch samples, then Icarus on model/gaybo_th_model_sweep_tb.sv (SFDR records) and model/gaybo_th_model_cal_tb.sv (calibration); summary in build/records/summary.txt | 29.9 min wall, 59 CPU-minutes |
+| `make model-records` | at each corner: the bench `model` through `signoff sim` (extraction, the model's 64-sample record, its own whole-circuit th_sfdr run), trim_span with its 8 mismatch samples, then Icarus on model/gaybo_th_model_tb.sv (SFDR records) and model/gaybo_th_model_cal_tb.sv (calibration); summary in build/records/summary.txt | 29.9 min wall, 59 CPU-minutes |
 | `make th-sfdr-points` | th_sfdr at tt with the input at bins 3, 11, 21 and 27 of 64, whole circuit with the extracted pair, one bench a bin in build/th_sfdr_points/points.toml (which includes signoff/gaybo.toml) | 4.9 min wall, 9.8 CPU-minutes (`-j 2` inside) |
 | `make records-plots` | the three plots below from the outputs of the two targets above | seconds |
 
