@@ -35,7 +35,7 @@ failure notes.
 
 ## Results
 
-Figures from the CI run of commit f8ec516 on a clean clone (2026-12-25, `.ci/run`, 8 cores):
+Figures from the CI run of commit bfe230f on a clean clone (2026-12-25, `.ci/run`, 8 cores):
 `signoff run signoff/gaybo.toml` and `signoff run signoff/gaybo_switch_pair.toml` through
 `make test`. The switch pair is drawn and simulated as Magic's C-only extraction (extracted),
 with its well junctions beside it as a schematic; every other block is a transistor-level
@@ -92,9 +92,9 @@ cascodes drawn at L = 3 um (hold_pm) and the FSM's ota_rst left out of trials 2 
 covers it, is `doc/design_review.rst`. Design failures met on the way are in
 `doc/failures.md`.
 
-The CI run took 19.8 minutes of wall time and 144.5 CPU-minutes for `make test` on 8 cores;
+The CI run took 20.9 minutes of wall time and 148.5 CPU-minutes for `make test` on 8 cores;
 `.ci/run` prints both. Both signoff/gaybo_switch_pair.toml and signoff/gaybo.toml ended
-SIGNOFF PASS, and so did `signoff run --release` of each on the same commit (18.3 minutes for
+SIGNOFF PASS, and so did `signoff run --release` of each on the same commit (18.4 minutes for
 the whole circuit's).
 
 ## Use

@@ -53,7 +53,7 @@ sample.
 ## Key parameters
 
 Min, typical (tt) and max over the four corners of the specification, from the CI run of
-commit f8ec516 named in the README. "Extracted pair" means the switch pair as Magic's C-only
+commit bfe230f named in the README. "Extracted pair" means the switch pair as Magic's C-only
 extraction with every other block as a schematic.
 
 | parameter | min | typ | max | limit | view, bench |
@@ -117,12 +117,12 @@ th_sfdr's stimulus (Icarus) and its own whole-circuit run, all at one corner.
 | ss_hot | 84.8 dBc | 83.9 dBc | 0.9 dB |
 | ff_hot | 95.1 dBc | 95.0 dBc | 0.2 dB |
 
-These figures come from the bench `model` in the CI run of commit f8ec516. Runs of
+These figures come from the bench `model` in the CI run of commit bfe230f. Runs of
 `signoff sim signoff/gaybo.toml model` at each corner on commit 43b6d8f gave the same. The
 worst spur is HD3 at every corner, and it comes from the hold stage.
 
 The switch's own kernels matter little in the product. These figures are printed by the bench
-`model` in the release run of f8ec516:
+`model` in the release run of bfe230f:
 
 - Track-mode HD3 at 4.84 MHz is -135 to -136 dBc. HD2 is -99 to -107 dBc a side, and the pair
   cancels it.
