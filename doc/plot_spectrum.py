@@ -3,8 +3,9 @@
 
 Usage: plot_spectrum.py RUN_DIR/NAME TITLE OUT.png
 Reads NAME.spec (ngspice's fft of the record, as written by the bench) and draws the bins in
-dBFS against frequency, bin N/2 halved as meas/gaybo_meas.tcl does (bin k of 64 at 10 MS/s is k x 156.25 kHz). Generated plots are
-committed under doc/plots with this script as their generator.
+dBFS against frequency (bin k of 64 at 10 MS/s is k x 156.25 kHz), bin N/2 halved as
+meas/gaybo_meas.tcl does. Generated plots are committed under doc/plots with this script as
+their generator.
 """
 import sys
 
