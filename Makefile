@@ -285,3 +285,176 @@ test: meas-tests signoff
 
 clean:
 	rm -rf build
+
+# SWITCH PAIR: LOAD AND BODY TIE
+# The switch pair's own transistor runs, outside CI, from configurations and deck copies that
+# each target writes under build/: switch_sfdr against its sampling capacitor on the extracted
+# pair (switch-load), and switch_sfdr and th_sfdr with the main switches' body at vss beside the
+# bulk-tied product, both on the schematic (body-tie). Beside them, the model's switch path:
+# bench model_switch (bench/model.sh --switch-only) builds the model at a corner, and Icarus runs
+# its switch alone at each point. A missed row makes signoff sim exit 1: the miss is printed and
+# the table still made; a point with no figure stops the target.
+SWITCH_LOAD := build/switch_load
+BODY_TIE := build/body_tie
+# the leaf cells of signoff/gaybo.toml's [library], which bench model lists too
+LEAF_CELLS := $(shell sed -n '/^\[library\]/,/^schematic/p' signoff/gaybo.toml | grep -o '"gaybo_[a-z_]*"' | tr -d '"')
+empty :=
+space := $(empty) $(empty)
+comma := ,
+LEAF_TOML := [$(subst $(space),$(comma)$(space),$(patsubst %,"%",$(LEAF_CELLS)))]
+SW_POST := tclsh meas/sfdr.tcl $$SIGNOFF_DIR/switch_sfdr
+TH_POST := tclsh meas/sfdr.tcl $$SIGNOFF_DIR/th_sfdr && tclsh meas/pick.tcl $$SIGNOFF_DIR/vgs.txt vgs_max_v
+MODEL_SWITCH_BENCH := '[[bench]]' 'name = "model_switch"' 'command = "bash bench/model.sh --switch-only"' \
+  'cell = $(LEAF_TOML)'
+MODEL_SWITCH_DEPS := $(COSIM) bench/model.sh $(wildcard model/*.sv model/*.tcl model/*.spice) $(SFDR_MEAS)
+# a run's figures from a signoff sim log, in the order named: $(call sim_figs,LOG,BENCH,CORNER,NAMES)
+sim_figs = sed -n "s/^$(2) $(3): //p" $(1) | tr -d ' ' | tr ',' '\n' | awk -F= -v run="$(2) $(3)" -v names="$(4)" \
+  '{ v[$$1] = $$2 } END { n = split(names, k, " "); s = ""; for (i = 1; i <= n; i++) { \
+    if (!(k[i] in v)) { print run ": no " k[i] > "/dev/stderr"; exit 1 }; s = s " " v[k[i]] }; print substr(s, 2) }'
+# the model's switch alone at one point: $(call switch_point,VVP,DIR/NAME,CL_F,FIN_HZ)
+switch_point = vvp -n $(1) +path=switch +cl=$(3) +fin=$(4) +rec=$(2).rec > $(2).log \
+  && tclsh meas/sfdr.tcl -record $(2) > $(2).sfdr || { cat $(2).log >&2; exit 1; }
+
+# SFDR AGAINST LOAD
+# switch_sfdr on the extracted pair with 0.2 to 4 pF a side at tt, ss_hot and ff_hot, one deck
+# copy a load in a configuration that includes signoff/gaybo.toml. Below 2 pF each side keeps one
+# MIM, its side the product's 31.5 um times sqrt(C / 2 pF), so that plate and series resistance
+# scale as drawn; the perimeter term leaves 0.2 pF 2% over a tenth of the 2 pF plate at tt. 4 pF
+# is two of the product's plates a side, separate instances (a draw of mismatch each).
+LOAD_PF := 0.2 0.5 1 2 4
+LOAD_CORNERS := tt ss_hot ff_hot
+LOAD_COLS := %-9s %-7s %8s %8s %8s %10s
+.PHONY: switch-load
+switch-load: $(SWITCH_LOAD)/load.txt
+$(SWITCH_LOAD)/transistors.txt: $(LAYOUT) bench/switch_sfdr.spice $(wildcard spice/*.spice) signoff/gaybo.toml \
+  signoff/gaybo.limits.toml $(SFDR_MEAS)
+	test -n "$(LEAF_CELLS)"
+	rm -rf $(SWITCH_LOAD) && mkdir -p $(SWITCH_LOAD)
+	echo 'include = "signoff/gaybo.toml"' > $(SWITCH_LOAD)/load.toml
+	for c in $(LOAD_PF); do \
+	  n=switch_sfdr_$$(echo $$c | tr . p)pf; \
+	  if [ $$c = 4 ]; then \
+	    side=31.5; mims=4; what="two 2 pF MIMs per side (31.5 x 31.5 um each)"; \
+	    edit='s/^\(xcs[pn]\) \(b[pn] vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5\)$$/&\n\1b \2/'; \
+	  else \
+	    side=$$(awk -v c=$$c 'BEGIN { printf "%g", int(31.5 * sqrt(c / 2) * 100 + 0.5) / 100 }'); mims=2; \
+	    what="$$c pF MIM per side ($$side x $$side um)"; \
+	    edit="s/^\(xcs[pn] b[pn] vss sky130_fd_pr__cap_mim_m3_1\) w=31.5 l=31.5$$/\1 w=$$side l=$$side/"; \
+	  fi; \
+	  { echo "$$n: gaybo_switch_pair samples a full-scale 4.84375 MHz differential input onto $$what at 10 MS/s; SFDR of v(B+)-v(B-) over 64 held samples"; \
+	    tail -n +2 bench/switch_sfdr.spice | sed "$$edit"; } > $(SWITCH_LOAD)/$$n.spice; \
+	  test "$$(grep -cx "xcs[pnb]* b[pn] vss sky130_fd_pr__cap_mim_m3_1 w=$$side l=$$side" $(SWITCH_LOAD)/$$n.spice)" = $$mims; \
+	  printf '%s\n' '[[bench]]' "name = \"$$n\"" "deck = \"$(SWITCH_LOAD)/$$n.spice\"" 'post = "$(SW_POST)"' \
+	    >> $(SWITCH_LOAD)/load.toml; \
+	done
+	printf '%s\n' $(MODEL_SWITCH_BENCH) >> $(SWITCH_LOAD)/load.toml
+	signoff validate $(SWITCH_LOAD)/load.toml
+	rc=0; signoff sim $(SWITCH_LOAD)/load.toml $(foreach c,$(LOAD_PF),switch_sfdr_$(subst .,p,$(c))pf) \
+	  --corner $(subst $(space),$(comma),$(LOAD_CORNERS)) --out $(SWITCH_LOAD)/sim -j 3 2>&1 \
+	  | tee $(SWITCH_LOAD)/sim.log || rc=$$?; \
+	[ $$rc -eq 0 ] || echo "switch-load: signoff sim exited $$rc (a missed row or a failed run), see $(SWITCH_LOAD)/sim.log"
+	{ printf '$(LOAD_COLS)\n' '# load_pf' corner sfdr_db hd2_db hd3_db se_hd2_db; \
+	  for c in $(LOAD_PF); do for k in $(LOAD_CORNERS); do \
+	    n=switch_sfdr_$$(echo $$c | tr . p)pf; \
+	    f=$$($(call sim_figs,$(SWITCH_LOAD)/sim.log,$$n,$$k,sfdr_db hd2_db hd3_db se_hd2_db)); \
+	    printf '$(LOAD_COLS)\n' $$c $$k $$f; \
+	  done; done; } | tee $@.tmp
+	mv $@.tmp $@
+# the model's switch at each load: one model a corner, then Icarus at each load
+$(SWITCH_LOAD)/model.txt: $(SWITCH_LOAD)/transistors.txt $(MODEL_SWITCH_DEPS)
+	rm -rf $(SWITCH_LOAD)/model && mkdir -p $(SWITCH_LOAD)/model/points
+	signoff sim $(SWITCH_LOAD)/load.toml model_switch --corner $(subst $(space),$(comma),$(LOAD_CORNERS)) \
+	  --out $(SWITCH_LOAD)/model/sim -j 3 2>&1 | tee $(SWITCH_LOAD)/model/sim.log
+	{ echo "# load_pf corner model_sfdr_db model_hd2_db model_hd3_db"; \
+	  for k in $(LOAD_CORNERS); do for c in $(LOAD_PF); do \
+	    p=$(SWITCH_LOAD)/model/points/$${k}_$$(echo $$c | tr . p)pf; \
+	    $(call switch_point,$(SWITCH_LOAD)/model/sim/spec/model_switch/$$k/model.vvp,$$p,$${c}e-12,4.84375e6); \
+	    $(call sfdr_row,$$p.sfdr,$$c $$k); \
+	  done; done; } > $@.tmp
+	mv $@.tmp $@
+$(SWITCH_LOAD)/load.txt: $(SWITCH_LOAD)/transistors.txt $(SWITCH_LOAD)/model.txt
+	awk -v fmt='$(LOAD_COLS) %14s\n' 'NR == FNR { if (!/^#/) m[$$1 " " $$2] = $$3; next } \
+	  /^#/ { printf fmt, "# load_pf", "corner", "sfdr_db", "hd2_db", "hd3_db", "se_hd2_db", "model_sfdr_db"; next } \
+	  { k = $$1 " " $$2; if (!(k in m)) { print "switch-load: no model figure at " k > "/dev/stderr"; exit 1 }; \
+	    printf fmt, $$1, $$2, $$3, $$4, $$5, $$6, m[k] }' $(SWITCH_LOAD)/model.txt $(SWITCH_LOAD)/transistors.txt \
+	  | tee $@.tmp
+	mv $@.tmp $@
+
+# WHAT THE BODY TIE BUYS
+# switch_sfdr and th_sfdr on the schematic pair, bulk-tied as designed and with xm1p's and xm1n's
+# body at vss (a conventional bootstrapped switch; the tie devices stay), at 4.84375 MHz and at
+# 24.84375 MHz (bin 31 + 2 x 64, undersampled onto the same bin), at tt and ss_hot. Each version
+# is a configuration that includes the locked limits and points [library] at its own cells: the
+# product's spice/, or a folder of copies whose pair differs in those two body terminals alone.
+# The switch alone samples on its own edge, which the input crosses 5x faster at 24.84 MHz:
+# there reltol 1e-5 read 0.4 dB high against 1e-6 and 1e-7, so that copy runs at 1e-6.
+# th_sfdr's copy keeps reltol 1e-4 (0.2 dB from 1e-5 at tt): the whole circuit's sampling
+# instant is the bottom plate's (S2), not the input's crossing of S1's edge.
+BODY_CORNERS := tt ss_hot
+BODY_VARIANTS := product body_vss
+BODY_FMT := '%-12s %-9s %-7s %15s %14s %14s %16s %15s %15s\n'
+.PHONY: body-tie
+body-tie: $(BODY_TIE)/body_tie.txt
+$(BODY_TIE)/transistors.txt: $(COSIM) bench/switch_sfdr.spice bench/th_sfdr.spice bench/gaybo_stim.spice \
+  bench/vgs_devices.spice $(wildcard spice/*.spice) signoff/gaybo.toml signoff/gaybo.limits.toml $(SFDR_MEAS) meas/pick.tcl
+	test -n "$(LEAF_CELLS)"
+	rm -rf $(BODY_TIE) && mkdir -p $(BODY_TIE)/cells_body_vss
+	cp $(foreach c,$(LEAF_CELLS),spice/$(c).spice) $(BODY_TIE)/cells_body_vss/
+	sed -e 's/^\(xm1p bp gp inp\) wellp /\1 vss /' -e 's/^\(xm1n bn gn inn\) welln /\1 vss /' \
+	  spice/gaybo_switch_pair.spice > $(BODY_TIE)/cells_body_vss/gaybo_switch_pair.spice
+	test "$$(diff spice/gaybo_switch_pair.spice $(BODY_TIE)/cells_body_vss/gaybo_switch_pair.spice | grep -c '^[<>]')" = 4
+	test "$$(grep -cE '^xm1[pn] b[pn] g[pn] in[pn] vss ' $(BODY_TIE)/cells_body_vss/gaybo_switch_pair.spice)" = 2
+	{ echo "switch_sfdr_24m: gaybo_switch_pair samples a full-scale 24.84375 MHz differential input (undersampled onto bin 31 of 64) onto 2 pF MIM per side at 10 MS/s; SFDR of v(B+)-v(B-) over 64 held samples"; \
+	  tail -n +2 bench/switch_sfdr.spice | sed -e 's/^\(vs[pn] s[pn] 0 sin(0.9 0.3\) 4.84375meg /\1 24.84375meg /' \
+	    -e 's/^\.options reltol=1e-5 /.options reltol=1e-6 /'; } > $(BODY_TIE)/switch_sfdr_24m.spice
+	test "$$(grep -cE '^vs[pn] s[pn] 0 sin\(0.9 0.3 24.84375meg |^\.options reltol=1e-6 ' $(BODY_TIE)/switch_sfdr_24m.spice)" = 3
+	{ echo "th_sfdr_24m: whole circuit, full-scale 24.84375 MHz (undersampled onto bin 31 of 64) at 10 MS/s, 64 held samples"; \
+	  tail -n +2 bench/th_sfdr.spice | sed 's/^xsrc vinp vinn 0 gaybo_source amp=0.3$$/& fin=24.84375e6/'; } \
+	  > $(BODY_TIE)/th_sfdr_24m.spice
+	grep -qx 'xsrc vinp vinn 0 gaybo_source amp=0.3 fin=24.84375e6' $(BODY_TIE)/th_sfdr_24m.spice
+	for v in $(BODY_VARIANTS); do \
+	  lib=spice; [ $$v = product ] || lib=$(BODY_TIE)/cells_$$v; \
+	  printf '%s\n' 'include = "signoff/gaybo.limits.toml"' '[library]' 'cells = $(LEAF_TOML)' \
+	    "schematic = \"$$lib/{cell}.spice\"" '[spice]' 'init = ["set num_threads=1"]' \
+	    '[[bench]]' 'name = "switch_sfdr"' 'deck = "bench/switch_sfdr.spice"' 'post = "$(SW_POST)"' \
+	    '[[bench]]' 'name = "switch_sfdr_24m"' 'deck = "$(BODY_TIE)/switch_sfdr_24m.spice"' 'post = "$(SW_POST)"' \
+	    '[[bench]]' 'name = "th_sfdr"' 'deck = "bench/th_sfdr.spice"' 'post = "$(TH_POST)"' \
+	    '[[bench]]' 'name = "th_sfdr_24m"' 'deck = "$(BODY_TIE)/th_sfdr_24m.spice"' 'post = "$(TH_POST)"' \
+	    $(MODEL_SWITCH_BENCH) > $(BODY_TIE)/$$v.toml; \
+	  signoff validate $(BODY_TIE)/$$v.toml; \
+	done
+	for v in $(BODY_VARIANTS); do \
+	  rc=0; signoff sim $(BODY_TIE)/$$v.toml switch_sfdr switch_sfdr_24m th_sfdr th_sfdr_24m \
+	    --corner $(subst $(space),$(comma),$(BODY_CORNERS)) --out $(BODY_TIE)/sim_$$v -j 3 2>&1 \
+	    | tee $(BODY_TIE)/$$v.log || rc=$$?; \
+	  [ $$rc -eq 0 ] || echo "body-tie $$v: signoff sim exited $$rc (a missed row or a failed run), see $(BODY_TIE)/$$v.log"; \
+	done
+	{ printf $(BODY_FMT) '# bench' fin_mhz corner product_sfdr_db product_hd2_db product_hd3_db \
+	    body_vss_sfdr_db body_vss_hd2_db body_vss_hd3_db; \
+	  for b in switch_sfdr th_sfdr; do for f in 4.84375 24.84375; do for k in $(BODY_CORNERS); do \
+	    n=$$b; [ $$f = 4.84375 ] || n=$${b}_24m; \
+	    p=$$($(call sim_figs,$(BODY_TIE)/product.log,$$n,$$k,sfdr_db hd2_db hd3_db)); \
+	    q=$$($(call sim_figs,$(BODY_TIE)/body_vss.log,$$n,$$k,sfdr_db hd2_db hd3_db)); \
+	    printf $(BODY_FMT) $$b $$f $$k $$p $$q; \
+	  done; done; done; } | tee $@.tmp
+	mv $@.tmp $@
+# the model's switch path with its body-effect terms, 2 pF, in each version's configuration
+$(BODY_TIE)/model.txt: $(BODY_TIE)/transistors.txt $(MODEL_SWITCH_DEPS)
+	for v in $(BODY_VARIANTS); do \
+	  rm -rf $(BODY_TIE)/model_$$v && mkdir -p $(BODY_TIE)/model_$$v/points; \
+	  signoff sim $(BODY_TIE)/$$v.toml model_switch --corner $(subst $(space),$(comma),$(BODY_CORNERS)) \
+	    --out $(BODY_TIE)/model_$$v/sim -j 2 2>&1 | tee $(BODY_TIE)/model_$$v/sim.log; \
+	done
+	for f in 4.84375 24.84375; do for k in $(BODY_CORNERS); do \
+	  row="model_switch $$f $$k"; \
+	  for v in $(BODY_VARIANTS); do \
+	    p=$(BODY_TIE)/model_$$v/points/$${k}_$$(echo $$f | tr . p); \
+	    $(call switch_point,$(BODY_TIE)/model_$$v/sim/spec/model_switch/$$k/model.vvp,$$p,2e-12,$${f}e6); \
+	    row="$$row $$($(call sfdr_row,$$p.sfdr,))"; \
+	  done; \
+	  printf $(BODY_FMT) $$row; \
+	done; done > $@.tmp
+	mv $@.tmp $@
+$(BODY_TIE)/body_tie.txt: $(BODY_TIE)/transistors.txt $(BODY_TIE)/model.txt
+	cat $(BODY_TIE)/transistors.txt $(BODY_TIE)/model.txt | tee $@.tmp
+	mv $@.tmp $@

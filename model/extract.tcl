@@ -3,8 +3,12 @@
 # in the current folder. Writes params.svh (SystemVerilog localparams for gaybo_th_model) and
 # prints each parameter as `name = value`. Exits 1, writing nothing, when a simulation or a fit
 # fails.
+# extract.tcl -inplace ROOT HEADER NETLIST: the hold curve taken in place in the whole circuit
+# instead, the check of the block run's; prints its fit and HD3 and writes nothing.
 
-if {[llength $argv] != 3} { puts stderr "usage: extract.tcl ROOT HEADER NETLIST"; exit 2 }
+set inplace 0
+if {[lindex $argv 0] eq "-inplace"} { set inplace 1; set argv [lrange $argv 1 end] }
+if {[llength $argv] != 3} { puts stderr "usage: extract.tcl ?-inplace? ROOT HEADER NETLIST"; exit 2 }
 lassign $argv root header netlist
 set vdd [expr {double($::env(SIGNOFF_VDD))}]
 set corner $::env(SIGNOFF_CORNER)
@@ -95,10 +99,7 @@ proc polyval {c x} {
     return $y
 }
 
-# SWITCH: g(v) of each side about 0.9 V
-# level k at 0.6 + 0.05 k V from period k + 2; +50 uA read at 24 ns into track, -50 uA at 45 ns
-run_deck extract_switch {}
-set rows [read_rec extract_switch.rec]
+# the value of column col nearest time t
 proc at_time {rows t col} {
     set best ""; set dbest 1.0
     foreach r $rows {
@@ -108,6 +109,45 @@ proc at_time {rows t col} {
     if {$dbest > 0.6e-9} { fail "a record has no point near $t s" }
     return $best
 }
+
+# HOLD CURVE
+# held error e = level - vo at the eight differential levels of the hold decks, read 1 ns
+# before each hold ends (holds 30 .. 37), and the HD3 that a 5th-order fit of it gives at full
+# scale (0.6 V peak): -(E3 A^3 / 4 + 5 E5 A^5 / 16) at the third harmonic
+set hold_levels {0.15 -0.15 0.3 -0.3 0.45 -0.45 0.6 -0.6}
+proc hold_errors {rec} {
+    global hold_levels
+    set rows [read_rec $rec]
+    set pts {}
+    foreach k {30 31 32 33 34 35 36 37} lev $hold_levels {
+        set t [expr {$k * 100e-9 + 97e-9}]
+        set vo [at_time $rows $t 1]
+        if {[at_time $rows $t 2] < 0.99} { fail "$rec: level $lev was not read in hold" }
+        lappend pts [list $lev [expr {$lev - $vo}]]
+    }
+    return $pts
+}
+proc hd3_db {e3 e5} {
+    set a 0.6
+    set h [expr {abs($e3 * $a ** 3 / 4.0 + 5.0 * $e5 * $a ** 5 / 16.0) / $a}]
+    if {$h <= 0} { fail "hold curve: no third harmonic" }
+    return [expr {20.0 * log10($h)}]
+}
+
+if {$inplace} {
+    set log [run_deck extract_hold {}]
+    if {[figure $log "hold ready_min"] < 0.9} { fail "hold: ready was not high through the sweep" }
+    lassign [polyfit [hold_errors extract_hold.rec] 5] e0 e1 e2 e3 e4 e5
+    puts [format "inplace_e3 = %.6g" $e3]
+    puts [format "inplace_e5 = %.6g" $e5]
+    puts [format "inplace_hd3_db = %.2f" [hd3_db $e3 $e5]]
+    exit 0
+}
+
+# SWITCH: g(v) of each side about 0.9 V
+# level k at 0.6 + 0.05 k V from period k + 2; +50 uA read at 24 ns into track, -50 uA at 45 ns
+run_deck extract_switch {}
+set rows [read_rec extract_switch.rec]
 set gp {}; set gn {}
 for {set k 0} {$k <= 12} {incr k} {
     set t0 [expr {($k + 3) * 100e-9}]
@@ -116,11 +156,35 @@ for {set k 0} {$k <= 12} {incr k} {
     set rn [expr {([at_time $rows [expr {$t0 + 24e-9}] 2] - [at_time $rows [expr {$t0 + 45e-9}] 2]) / 100e-6}]
     if {$rp <= 0 || $rn <= 0} { fail "switch: Ron not positive at level $k" }
     lappend gp [list [expr {$v - 0.9}] [expr {1.0 / $rp}]]
-    lappend gn [list [expr {0.9 - $v}] [expr {1.0 / $rn}]]
+    lappend gn [list [expr {$vdd - $v - 0.9}] [expr {1.0 / $rn}]]
 }
 lassign [polyfit $gp 3] G0P G1P G2P G3P
 lassign [polyfit $gn 3] G0N G1N G2N G3N
 set g0 [expr {0.5 * ($G0P + $G0N)}]
+
+# S1 PEDESTAL: each side's held step on B against its input level, the pair alone onto 2 pF
+# level k at 0.6 + 0.05 k V tracked from (k + 3) x 100 ns, B read 97 ns into that period
+proc level_fit {rows col sign} {
+    set pts {}
+    for {set k 0} {$k <= 12} {incr k} {
+        set v [expr {$sign * (0.05 * $k - 0.3)}]
+        lappend pts [list $v [at_time $rows [expr {($k + 3) * 100e-9 + 97e-9}] $col]]
+    }
+    return [polyfit $pts 3]
+}
+set log [run_deck extract_pedestal {}]
+set rows [read_rec extract_pedestal.rec]
+lassign [level_fit $rows 1 1] PS0P PS1P PS2P PS3P
+lassign [level_fit $rows 2 -1] PS0N PS1N PS2N PS3N
+set CBS [figure $log "pedestal cb_f"]
+set CLS [figure $log "pedestal cload_f"]
+
+# TOP-PLATE PEDESTAL: each side's held error through an ideal flip-around stage, the pair
+# driving B, against its input level
+run_deck extract_top_pedestal {}
+set rows [read_rec extract_top_pedestal.rec]
+lassign [level_fit $rows 1 1] PT0P PT1P PT2P PT3P
+lassign [level_fit $rows 2 -1] PT0N PT1N PT2N PT3N
 
 # MAIN SWITCH DEVICE: k at the gate voltage that gives g0, channel and overlap capacitance
 set log [run_deck extract_device {}]
@@ -157,18 +221,20 @@ set CL [figure $log "ota cb_f"]
 set ron_s2 [figure $log "ota ron_s2_ohm"]
 set BETA [expr {$cs / ($cs + $ct)}]
 
-# HOLD: closed-loop static curve in place, slew and time constant; S2's gate edge
-# held error e(vs) = vs - vo, read 1 ns before each hold ends, holds 30 .. 37
-set log [run_deck extract_hold {}]
-if {[figure $log "hold ready_min"] < 0.9} { fail "hold: ready was not high through the sweep" }
-set rows [read_rec extract_hold.rec]
+# HOLD: the hold stage's static curve from its block run, slew and time constant; S2's gate edge
+# The block run's outputs carry T's pedestal (the pair drives B there too), which the model
+# applies at its sampling instant, so the hold stage's own curve is the block run's error plus
+# the differential pedestal at each level.
+set log [run_deck extract_hold_block {}]
 set pts {}
-foreach k {30 31 32 33 34 35 36 37} lev {0.15 -0.15 0.3 -0.3 0.45 -0.45 0.6 -0.6} {
-    set t [expr {$k * 100e-9 + 97e-9}]
-    set vo [at_time $rows $t 1]
-    if {[at_time $rows $t 2] < 0.99} { fail "hold: level $lev was not read in hold" }
-    lappend pts [list $lev [expr {$lev - $vo}]]
+foreach p [hold_errors extract_hold_block.rec] {
+    lassign $p lev e
+    set h [expr {$lev / 2.0}]
+    set pt [expr {[polyval [list $PT0P $PT1P $PT2P $PT3P] $h] - [polyval [list $PT0N $PT1N $PT2N $PT3N] [expr {-$h}]]}]
+    lappend pts [list $lev [expr {$e + $pt}]]
 }
+lassign [polyfit [hold_errors extract_hold_block.rec] 5] e0 e1 e2 e3 e4 e5
+set block_hd3 [hd3_db $e3 $e5]
 lassign [polyfit $pts 5] E0 E1 E2 E3 E4 E5
 set SLEW [figure $log "hold slew_v_ns"]
 set TAU [figure $log "hold tau_ns"]
@@ -178,7 +244,8 @@ set p1e_rate [figure $log "hold p1e_fall_v_ns"]
 set DT2 [expr {$ron_s2 * $cs * 1e9 / $p1e_rate}]
 
 # OUTPUT
-set names {G0P G1P G2P G3P G0N G1N G2N G3N K CL CCH CGD BETA A1 E0 E1 E2 E3 E4 E5 VOS TAU SLEW DT2}
+set names {G0P G1P G2P G3P G0N G1N G2N G3N K CL CCH CGD PS0P PS1P PS2P PS3P PS0N PS1N PS2N PS3N
+    CBS CLS PT0P PT1P PT2P PT3P PT0N PT1N PT2N PT3N BETA A1 E0 E1 E2 E3 E4 E5 VOS TAU SLEW DT2}
 set VOCM [expr {20.0 / 36.0 * $vdd}]
 lappend names VOCM
 set fh [open params.svh w]
@@ -188,6 +255,7 @@ close $fh
 foreach n $names { puts [format "%s = %.6g" $n [set $n]] }
 # threshold by linear extrapolation from the operating point, for information
 puts [format "vth0_extrapolated = %.4f" $VTH0]
+puts [format "block_hd3_db = %.2f" $block_hd3]
 puts [format "vgs_op = %.4f" $vgs_op]
 puts [format "ct = %.4g" $ct]
 puts [format "cs = %.4g" $cs]

@@ -1,14 +1,12 @@
-extract_hold: the hold stage's closed-loop static curve in place, its slew rate and time constant
+extract_hold: the hold stage's closed-loop static curve in place, the check of extract_hold_block's
 * The whole circuit (spice/gaybo_th.spice) from the operating point with test = 1 (code 32, ready
-* at ~2.7 us), with the inputs stepped through DC levels instead of a sine: the curve is taken in
-* place because its nonlinear part, a few uV at 0.6 V, moves with the bias, the common modes and
-* the CMFB's state, which a fixture around the OTA does not reproduce. Each track samples one
-* differential level and each hold starts from the shorted outputs: two holds at +0.6 and -0.6 V
-* after ready, then +/-0.15, +/-0.3, +/-0.45, +/-0.6 V, each read 1 ns before its hold ends,
-* 48 ns in, where the product is read (extract_hold.rec). The slew rate is the largest
-* |d(outp - outn)/dt| of the last two holds from 2 ns in (S3's charge sharing is over by then),
-* the time constant the last hold's tail from 10 mV to 0.1 mV of error. The fall rate of p1e,
-* S2's gate, is printed for the sampling-time error.
+* at ~2.7 us), with the inputs stepped through DC levels instead of a sine. The model takes its
+* curve from extract_hold_block; the bench model runs this deck too and holds the two fits' HD3
+* within 1.5 dB. Each track samples one differential level and each hold starts from the shorted
+* outputs: two holds at +0.6 and -0.6 V after ready, then +/-0.15, +/-0.3, +/-0.45, +/-0.6 V,
+* each read 1 ns before its hold ends, 48 ns in, where the product is read (extract_hold.rec).
+* The slew rate, the time constant and p1e's fall rate are printed as extract_hold_block prints
+* them.
 .include bench/gaybo_stim.spice
 .include spice/gaybo_th.spice
 .model gaybo_fsm d_cosim simulation="$ROOT/build/cosim/gaybo_cal_fsm_cosim.so" delay=100p

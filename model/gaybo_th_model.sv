@@ -19,6 +19,16 @@ module gaybo_th_model #(
     // SAMPLING INSTANT: S2 opens DT0 after ph1 falls, earlier by DT2 per V/ns of input slope
     parameter real DT0 = 0.0,      // ns
     parameter real DT2 = 0.0,      // ns per V/ns
+    // S1 PEDESTAL, per side: B's step as S1 opens onto a load alone, against the input level,
+    // p(v) = PS0 + PS1 v + PS2 v^2 + PS3 v^3, taken with CBS on B of which CLS is the load
+    parameter real PS0P = 0.0, PS1P = 0.0, PS2P = 0.0, PS3P = 0.0,  // V, V/V, V/V^2, V/V^3
+    parameter real PS0N = 0.0, PS1N = 0.0, PS2N = 0.0, PS3N = 0.0,
+    parameter real CBS = 2.02e-12, // F
+    parameter real CLS = 2.0e-12,  // F
+    // TOP-PLATE PEDESTAL, per side: the held error of T's charge step as S2 opens with the pair
+    // driving B, beyond that of the hold stage's own curve (below)
+    parameter real PT0P = 0.0, PT1P = 0.0, PT2P = 0.0, PT3P = 0.0,
+    parameter real PT0N = 0.0, PT1N = 0.0, PT2N = 0.0, PT3N = 0.0,
     // HOLD STAGE: closed-loop static curve, held error e(vs) = E0 + E1 vs + ... + E5 vs^5 at code 32
     parameter real BETA = 0.72,    // Cs / (Cs + Cin), flip-around feedback factor
     parameter real E0 = 0.0,
@@ -53,10 +63,14 @@ module gaybo_th_model #(
     output real        outn,
     output logic       cmp         // 1 = outp above outn
 );
-  // A bench may overwrite these to sweep the plant.
+  // A bench may overwrite these to sweep the plant, or to take the switch alone onto another
+  // load (cb: B's capacitance in track; c_load: the load of the switch alone).
   real vos = VOS;
   real cmp_noise = CMP_NOISE;
   int  seed = SEED;
+  real cb = CL;
+  real c_load = CLS;
+  real s1_pedestal = 1.0;
 
   // EFFECTIVE SWITCH WITH ITS SOURCE RESISTANCE
   // Seen from the source, Rs in series with g(v) is G(v) = 1/(Rs + 1/g(v)); to second order
@@ -78,7 +92,7 @@ module gaybo_th_model #(
 
   task automatic track_step(int i, real v, real g0, real g1, real g2);
     real c, gg0, gg1, gg2, kk, d1, d2, d3;
-    c   = CL * 1e9;                                  // F -> A ns / V
+    c   = cb * 1e9;                                  // F -> A ns / V
     gg0 = geff0(g0); gg1 = geff1(g0, g1); gg2 = geff2(g0, g1, g2); kk = keff(g0);
     d1 = (gg0 * (v - v1[i])) / c;                                       // (13) first order
     d2 = (-gg0 * v2[i] - gg1 * v * (v1[i] - v)                          // (13) second order
@@ -90,9 +104,14 @@ module gaybo_th_model #(
     dvb[i] = d1 + d2 + d3;
   endtask
 
-  real vs_p, vs_n;     // sampled at B, about VCM_IN
+  real vs_p, vs_n;     // sampled on the top plates, about VCM_IN
+  real vb_p, vb_n;     // held on B by the switch alone, about VCM_IN
   real vo = 0.0;       // differential output
   real vt = 0.0;       // hold target
+
+  function automatic real cubic(real c0, real c1, real c2, real c3, real v);
+    return c0 + v * (c1 + v * (c2 + v * c3));
+  endfunction
 
   // HOLD: static curve, closed loop
   // A trim step or an offset other than the extracted one moves the held value by 1/beta of it.
@@ -102,13 +121,23 @@ module gaybo_th_model #(
     return vsd - e + (vos - VOS + LSB * (real'(trim) - 32.0)) / BETA;
   endfunction
 
-  // SAMPLING INSTANT
-  // S2 opens on phi1e, DT0 after ph1 falls. The top plate rises with the input slope, so S2
-  // opens DT2 per V/ns earlier, and each side's sample moves by -DT2 (dV/dt)^2, even order.
+  // SAMPLING, TWO PATHS
+  // Switch alone: S1 opens onto its load and leaves its pedestal on B. The pedestal is charge,
+  // so it scales with B's capacitance.
+  // Whole circuit: S2 opens first, on phi1e, DT0 after ph1 falls, and the top plates' charge is
+  // kept from then on, so S1's pedestal never reaches the output; T's own pedestal does. The top
+  // plate rises with the input slope, so S2 opens DT2 per V/ns earlier, and each side's sample
+  // moves by -DT2 (dV/dt)^2, even order.
+  real kq, vtr_p, vtr_n;
   always @(negedge ph1) if (!cal) begin
+    vtr_p = v1[0] + v2[0] + v3[0];
+    vtr_n = v1[1] + v2[1] + v3[1];
+    kq = s1_pedestal * CBS / (c_load + CBS - CLS);
+    vb_p = vtr_p + kq * cubic(PS0P, PS1P, PS2P, PS3P, vtr_p);
+    vb_n = vtr_n + kq * cubic(PS0N, PS1N, PS2N, PS3N, vtr_n);
     #(DT0);
-    vs_p = v1[0] + v2[0] + v3[0] - DT2 * dvb[0] * dvb[0];
-    vs_n = v1[1] + v2[1] + v3[1] - DT2 * dvb[1] * dvb[1];
+    vs_p = vtr_p - DT2 * dvb[0] * dvb[0] + cubic(PT0P, PT1P, PT2P, PT3P, vtr_p);
+    vs_n = vtr_n - DT2 * dvb[1] * dvb[1] + cubic(PT0N, PT1N, PT2N, PT3N, vtr_n);
   end
 
   always @(posedge ph2) if (!cal) vt = hold_target(vs_p - vs_n);

@@ -7,10 +7,15 @@ module gaybo_th_model_tb;
 
   // RECORD SETTINGS
   // +n=N +bin=K +amp=A +rec=FILE: N held values of a K/N x 10 MS/s sine, A peak on each side;
-  // the defaults are th_sfdr's stimulus. +analysis also prints the kernel figures.
+  // the defaults are th_sfdr's stimulus. +fin=F puts the input at F Hz instead (an odd multiple
+  // of the bin's frequency or one undersampled onto it). +path=switch records the switch alone
+  // onto +cl=C per side (default: the extraction's load), not the held output.
+  // +no_s1_pedestal zeroes S1's pedestal. +analysis also prints the kernel figures.
   int    n = 64, bin = 31;
   real   amp = 0.3;                // V, full scale
   real   fin;
+  real   cl_switch = CLS;          // F
+  string path = "th";
   string file = "model.rec";
 
   logic ph1 = 1'b0, ph2 = 1'b0;
@@ -20,6 +25,10 @@ module gaybo_th_model_tb;
   gaybo_th_model #(
       .G0P(G0P), .G1P(G1P), .G2P(G2P), .G3P(G3P), .G0N(G0N), .G1N(G1N), .G2N(G2N), .G3N(G3N),
       .K(K), .CL(CL), .CCH(CCH), .CGD(CGD),
+      .PS0P(PS0P), .PS1P(PS1P), .PS2P(PS2P), .PS3P(PS3P),
+      .PS0N(PS0N), .PS1N(PS1N), .PS2N(PS2N), .PS3N(PS3N), .CBS(CBS), .CLS(CLS),
+      .PT0P(PT0P), .PT1P(PT1P), .PT2P(PT2P), .PT3P(PT3P),
+      .PT0N(PT0N), .PT1N(PT1N), .PT2N(PT2N), .PT3N(PT3N),
       .DT2(DT2), .BETA(BETA), .E0(E0), .E1(E1), .E2(E2), .E3(E3), .E4(E4), .E5(E5), .TAU(TAU),
       .SLEW(SLEW), .VOCM(VOCM), .A1(A1), .VOS(VOS)
   ) dut (
@@ -35,10 +44,10 @@ module gaybo_th_model_tb;
 
   // ANALYSIS
   // The switch's own kernels at the input frequency: in the product (the top plate sets the
-  // instant, so only the track-mode kernels count) and alone onto 2 pF (its opening sets the
-  // instant, so the sampling errors count too), and the loads from 0.01 pF to 1 nF for which the
-  // latter meets 72 dBc (a bound at an end of that scan is the scan's).
-  real hd2, hd3, cl, cl_lo, cl_hi;
+  // instant, so only the track-mode kernels count) and alone onto 2 pF with the sampling errors
+  // of eqs. (20)-(22); the load of eq. (23), at which the first-order sampling errors cancel;
+  // and the HD3 of the extracted S1 pedestal alone onto the extraction's load.
+  real hd2, hd3;
   task automatic analysis();
     dut.kernels(fin, amp, CL, G0P, G1P, G2P, G3P, 1'b0, hd2, hd3);
     $display("volterra_hd2_db = %.2f", hd2);
@@ -46,15 +55,8 @@ module gaybo_th_model_tb;
     dut.kernels(fin, amp, 2.0e-12, G0P, G1P, G2P, G3P, 1'b1, hd2, hd3);
     $display("volterra_switch_hd3_db = %.2f", hd3);
     $display("cl_eq23_ff = %.4f", dut.cl_eq23(G1P) * 1e15);
-    cl_lo = -1.0; cl_hi = -1.0;
-    for (int i = 0; i <= 200; i++) begin
-      cl = 0.01e-12 * 10.0 ** (i / 40.0);
-      dut.kernels(fin, amp, cl, G0P, G1P, G2P, G3P, 1'b1, hd2, hd3);
-      if (hd3 <= -72.0 && cl_lo < 0) cl_lo = cl;
-      if (hd3 <= -72.0) cl_hi = cl;
-    end
-    $display("cl_min_pf = %.3f", cl_lo * 1e12);
-    $display("cl_max_pf = %.3f", cl_hi * 1e12);
+    $display("pedestal_hd3_db = %.2f",
+             20.0 * $log10($abs(PS3P + PS3N) * amp ** 3 / 4.0 / (2.0 * amp) + 1e-30));
   endtask
 
   // SOURCE AND RECORD
@@ -66,7 +68,16 @@ module gaybo_th_model_tb;
     void'($value$plusargs("bin=%d", bin));
     void'($value$plusargs("amp=%f", amp));
     void'($value$plusargs("rec=%s", file));
+    void'($value$plusargs("path=%s", path));
+    void'($value$plusargs("cl=%f", cl_switch));
+    if (path != "th" && path != "switch") $fatal(1, "+path=%s: th or switch", path);
     fin = FS * bin / n;
+    void'($value$plusargs("fin=%f", fin));
+    if (path == "switch") begin
+      dut.c_load = cl_switch;
+      dut.cb = cl_switch + CBS - CLS;
+    end
+    if ($test$plusargs("no_s1_pedestal")) dut.s1_pedestal = 0.0;
     if ($test$plusargs("analysis")) analysis();
     fh = $fopen(file, "w");
     if (fh == 0) $fatal(1, "cannot write %s", file);
@@ -80,7 +91,8 @@ module gaybo_th_model_tb;
       begin
         #(LEAD * 100 + 97);
         for (int k = 0; k < n; k++) begin
-          $fdisplay(fh, "%.9e %.12e %.9e %.1f %.9e %.1f", $realtime * 1e-9, outp - outn,
+          $fdisplay(fh, "%.9e %.12e %.9e %.1f %.9e %.1f", $realtime * 1e-9,
+                    path == "switch" ? dut.vb_p - dut.vb_n : outp - outn,
                     $realtime * 1e-9, ph1 ? 1.0 : 0.0, $realtime * 1e-9, ph2 ? 1.0 : 0.0);
           #100;
         end

@@ -11,7 +11,7 @@ dwn welln vdd gaybo_pw2dn area=49.42 pj=28.52
 * The kit's combined pw2dn sets rs = 900e-12, which ngspice reads as ~1e-11 ohm at an area in
 * um2, and the transient stops on that node (time step too small, even on a plain 10 kohm
 * charge). This card holds the kit's pw2dn numbers with rs as its ngspice parasitics file
-* gives it (900, 13 ohm here) and cj following the process corner.
+* gives it (900, 18.2 ohm at the drawn 49.42 um2) and cj following the process corner.
 .model gaybo_pw2dn d level=3 tlevc=1 area=1e12
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cjsw={3.743e-10*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348

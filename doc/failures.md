@@ -143,6 +143,14 @@ was made, and are named by bench). Newest blocks first within each section.
    scaled the N/2 bin by 1/N; ngspice's fft scales it by 2/N like every other bin. Fix: 2/N for
    every bin but DC. Run: th_sfdr at tt (gaybo.toml), first version.
 
+2. **switch_sfdr at 24.84 MHz read 0.4 dB high at the bench's tolerance.** The undersampled
+   copy that `make body-tie` writes read 80.39 dBc at tt with reltol 1e-5 against 79.96 with
+   1e-6 and with 1e-7. Cause: the switch alone samples on its own gate edge, and at 24.84 MHz
+   the input crosses that edge five times faster than at 4.84 MHz, so the error of the
+   sampled value grows with it. Fix: that copy runs at reltol 1e-6 (1e-6 and 1e-7 agree within
+   0.08 dB at ss_hot). th_sfdr's copy at 24.84 MHz keeps 1e-4 (1e-5 read 0.2 dB from it at tt).
+   Runs: the copy at tt and ss_hot with reltol 1e-5, 1e-6 and 1e-7.
+
 ## Top cell (gaybo_th)
 1. **S3 and S4 over their Ron budgets at ss_cold.** hold_ron at ss_cold: S3 (n 20/0.15 + p
    40/0.35 lvt) 415 ohm against 300, S4 (n 5 + p 10) 1.7 kohm against 1 kohm, both worst near
@@ -223,6 +231,31 @@ was made, and are named by bench). Newest blocks first within each section.
    closing) and with gain 1 settled its common mode so slowly that the differential tail
    followed it. Fix: the real gaybo_cmfb on gaybo_clkgen's phases, later the whole circuit in
    place. Run: model/extract_hold.spice, first versions at tt.
+
+4. **A hold-curve block run with fixtures around the hold stage missed the in-place curve.**
+   Starting from the in-place run and replacing one block at a time at tt and ss_hot: ideal
+   10 uA bias currents moved E3 by 2.5 dB at ss_hot (the mirrors give 1-3 % off 10 uA, and ideal
+   sources at the mirrors' own values kept it within 0.4 dB); a 200 ohm fixture in place of the
+   switch pair moved E3 by 16 dB at tt and 11 dB at ss_hot; fixed DAC currents moved E5 by 2.4 dB
+   at tt; a static common-mode loop in place of the SC CMFB moved E5 by 23-33 dB; clock edges
+   replayed from a block run of gaybo_clkgen moved E5 by 2.3 dB (p1e fell at 53 V/ns against 43).
+   Cause: read 48 ns into hold, the curve still carries each hold's common-mode step and the
+   loop's ringing. S1's turn-off pulls about 60 fC out of each B after S2 has opened, which drops
+   the floating top plates' common mode from 0.50 to 0.28 V; S3 passes that step to the outputs
+   and the SC CMFB is still taking it back at the read, with the loop's gain a little different
+   at each level. The DAC's outputs on the folding nodes shape the ringing (time constant 3.4
+   against 4.2 ns without them). A level-independent 46 fC taken from each B at S1's edge, with
+   the fixture in place of the pair, gave back E3 and E5 within 0.4 dB. Fix:
+   model/extract_hold_block.spice keeps every block of the hold stage and leaves out only the
+   FSM (its pins tied as after ready at test = 1), the comparator and the common-mode divider
+   (vcmi and vocm from sources): E3 and E5 within 0.9 dB and HD3 within 0.05 dB at tt and
+   ss_hot. Runs: copies of model/extract_hold.spice cut down one block at a time at tt and
+   ss_hot, with the block runs of gaybo_bias, gaybo_trimdac, gaybo_cmfb and gaybo_clkgen for
+   the fixtures' values.
+5. **The switch's N side was fitted 0.1 V off at 1.7 V.** extract_switch drives inn at vdd less
+   inp, while extract.tcl placed the N side's points at 0.9 V less inp, so at ss_cold and
+   ss_hot the N side's g(v) was labelled 0.1 V off (G1N -3.70e-4 against -3.48e-4 S/V on its own
+   level at ss_hot). Fix: the N side's level is vdd - inp - 0.9. Run: the bench model at ss_hot.
 
 ## FSM flow (flow/)
 1. **Magic's DRC found 26 licon.8a errors in the first routed GDS,** all inside 13
