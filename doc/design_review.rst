@@ -1,10 +1,11 @@
 GAYBO design review
 ===================
 
-The design was reviewed before any circuit was drawn, and again on the first cut of the
-whole circuit, its netlists and waveforms. Each failing case below was worked through
-or run, and each stays covered by a row, a bench or a test. Figures are in the README's
-results table, from the CI run named there.
+The design was reviewed before any circuit was drawn, again on the first cut of the whole
+circuit, its netlists and waveforms, and again on the signed-off design's model and on the
+plan to repair it. Each failing case below was worked through or run, and each stays covered
+by a row, a bench or a test, except the last two, which concern leaves not drawn yet. Figures
+are in the README's results table, from the CI run named there.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +129,51 @@ results table, from the CI run named there.
        needs no fs/2 term in steady state. Bin N/2 is scaled by 1/N.
      - th_sfdr at ss_hot; measurement test half (a known tone at fs/2); row model_match at
        every corner (the worst spur is HD3 at each, carried by the hold stage's curve)
+   * - The model did not predict from block runs. Its hold-stage curve was fitted to the whole
+       circuit, so model_match compared the circuit with a fit of itself, and its switch
+       kernels gave -108 to -130 dBc for the pair alone where the extracted pair reads 79-84
+       dBc. The datasheet's claim that the pair meets 72 dBc from 0.01-0.035 pF up was false
+       (switch_sfdr reads 63.6 dBc at 0.2 pF).
+     - serious
+     - Every parameter comes from a block run: the hold curve from the hold stage's blocks
+       (next case), each side's S1 pedestal against its input level from the pair alone onto
+       2 pF, T's pedestal from the hold network with the pair driving B. The model's switch
+       alone is compared with switch_sfdr. The load curve comes from transistor runs, and eq.
+       (23) is printed as the gain condition it is.
+     - rows model_switch_match and model_match at every corner; ``make switch-load`` (the
+       pair against its load at tt, ss_hot and ff_hot, the model beside it)
+   * - A hold curve from a fixture around the OTA had already failed twice (HD3 6 dB high with
+       ideal bias, 25 dB low with gaybo_bias and the real CMFB), so a new fixture would have put
+       model_match out of its 3 dB.
+     - serious
+     - The in-place run was cut down one block at a time at tt and ss_hot. Replacing the bias
+       currents, the switch pair, the DAC, the CMFB or the clock generator moved E3 or E5 by
+       more than 1 dB, because the curve read 48 ns into hold still carries each hold's
+       common-mode step (S1's turn-off charge, taken back by the SC CMFB) and the loop's
+       ringing. The block run keeps the hold stage's blocks and leaves out the FSM, the
+       comparator and the divider. The in-place run stays in the bench model as its check.
+     - row model_hold_check (HD3 of the two curves within 1.5 dB) at every corner; the cut-down
+       runs in doc/failures.md (Model, entry 4)
+   * - S1's pedestal applied at the model's one sampling instant would have put the model about
+       22 dB below the whole circuit at tt, because S2 opens first and the top plates keep
+       their charge, so S1's pedestal never reaches the held output.
+     - serious
+     - Two sampling paths: the switch alone carries S1's pedestal at S1's opening, the whole
+       circuit carries T's pedestal at S2's opening and the hold stage's curve.
+     - row model_s1_pedestal (zeroing S1's pedestal moves the model's whole-circuit SFDR by at
+       most 0.1 dB) at every corner, with model_switch_match and model_match
+   * - Drawn units move the trim span under its limit: the OTA written as its drawn units gave
+       trim_span 20.08 mV at ss_cold and 19.85-20.47 mV on 3 of 8 mismatch samples, because
+       the tail then matches its diode and gm1 rises.
+     - serious
+     - Not built yet: the OTA and the trim DAC are still drawn as plain schematics with m-free
+       single devices. Before they are drawn, both are rewritten as repeated units and the span
+       re-centred for at least 21.0 mV on every mismatch sample.
+     - none yet; trim_span_mismatch (20.80 mV at ss_cold on today's schematic) holds the row
+   * - CI time breaks once a wide leaf is extracted: every finger becomes a device, and the
+       split OTA took th_step from 122 to 265 CPU-s, which would put CI at 280-330 CPU-minutes.
+     - serious
+     - Not built yet: only the switch pair is drawn. Each further leaf's extraction rate is to
+       be measured before its rows are written, with finger-merged netlists where it grows.
+     - none yet; CI's printed time covers the pair alone
+

@@ -230,8 +230,9 @@ set pts {}
 foreach p [hold_errors extract_hold_block.rec] {
     lassign $p lev e
     set h [expr {$lev / 2.0}]
-    set pt [expr {[polyval [list $PT0P $PT1P $PT2P $PT3P] $h] - [polyval [list $PT0N $PT1N $PT2N $PT3N] [expr {-$h}]]}]
-    lappend pts [list $lev [expr {$e + $pt}]]
+    set ptp [polyval [list $PT0P $PT1P $PT2P $PT3P] $h]
+    set ptn [polyval [list $PT0N $PT1N $PT2N $PT3N] [expr {-$h}]]
+    lappend pts [list $lev [expr {$e + $ptp - $ptn}]]
 }
 lassign [polyfit [hold_errors extract_hold_block.rec] 5] e0 e1 e2 e3 e4 e5
 set block_hd3 [hd3_db $e3 $e5]
@@ -255,8 +256,9 @@ close $fh
 foreach n $names { puts [format "%s = %.6g" $n [set $n]] }
 # threshold by linear extrapolation from the operating point, for information
 puts [format "vth0_extrapolated = %.4f" $VTH0]
-puts [format "block_hd3_db = %.2f" $block_hd3]
 puts [format "vgs_op = %.4f" $vgs_op]
 puts [format "ct = %.4g" $ct]
 puts [format "cs = %.4g" $cs]
 puts [format "ron_s2 = %.1f" $ron_s2]
+# the block run's own curve, for the check against the curve in place
+puts [format "block_hd3_db = %.2f" $block_hd3]

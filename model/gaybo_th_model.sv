@@ -25,8 +25,8 @@ module gaybo_th_model #(
     parameter real PS0N = 0.0, PS1N = 0.0, PS2N = 0.0, PS3N = 0.0,
     parameter real CBS = 2.02e-12, // F
     parameter real CLS = 2.0e-12,  // F
-    // TOP-PLATE PEDESTAL, per side: the held error of T's charge step as S2 opens with the pair
-    // driving B, beyond that of the hold stage's own curve (below)
+    // TOP-PLATE PEDESTAL, per side: the held error of T's charge step as S2 opens, the pair
+    // driving B, through an ideal flip-around stage; the curve below is the hold stage's own
     parameter real PT0P = 0.0, PT1P = 0.0, PT2P = 0.0, PT3P = 0.0,
     parameter real PT0N = 0.0, PT1N = 0.0, PT2N = 0.0, PT3N = 0.0,
     // HOLD STAGE: closed-loop static curve, held error e(vs) = E0 + E1 vs + ... + E5 vs^5 at code 32

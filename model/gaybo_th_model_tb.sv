@@ -9,12 +9,13 @@ module gaybo_th_model_tb;
   // +n=N +bin=K +amp=A +rec=FILE: N held values of a K/N x 10 MS/s sine, A peak on each side;
   // the defaults are th_sfdr's stimulus. +fin=F puts the input at F Hz instead (an odd multiple
   // of the bin's frequency or one undersampled onto it). +path=switch records the switch alone
-  // onto +cl=C per side (default: the extraction's load), not the held output.
+  // onto +cl=C per side, not the held output: a MIM drawn as the 2 pF load scaled to C, so C
+  // stands for C / 2 pF of the extraction's load at the corner.
   // +no_s1_pedestal zeroes S1's pedestal. +analysis also prints the kernel figures.
   int    n = 64, bin = 31;
   real   amp = 0.3;                // V, full scale
   real   fin;
-  real   cl_switch = CLS;          // F
+  real   cl_switch = 2.0e-12;      // F, nominal
   string path = "th";
   string file = "model.rec";
 
@@ -74,8 +75,8 @@ module gaybo_th_model_tb;
     fin = FS * bin / n;
     void'($value$plusargs("fin=%f", fin));
     if (path == "switch") begin
-      dut.c_load = cl_switch;
-      dut.cb = cl_switch + CBS - CLS;
+      dut.c_load = cl_switch / 2.0e-12 * CLS;
+      dut.cb = dut.c_load + CBS - CLS;
     end
     if ($test$plusargs("no_s1_pedestal")) dut.s1_pedestal = 0.0;
     if ($test$plusargs("analysis")) analysis();

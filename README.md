@@ -112,6 +112,8 @@ Runs too long for CI are make targets, with their figures in the docs:
 | `make model-records`, `make th-sfdr-points`, `make records-plots` | the model's SFDR against frequency and amplitude at every corner, a long spectrum, calibration over 1000 drawn offsets a corner; the whole circuit at four other input frequencies | doc/model_records.md |
 | `make th-reset` | the whole circuit at tt with reset asserted after ready and again in the search | doc/datasheet.md (Logic) |
 | `make curves` | th_step and th_ready at tt, for the datasheet's step and calibration curves | doc/datasheet.md (Curves) |
+| `make switch-load` | switch_sfdr on the extracted pair with 0.2, 0.5, 1, 2 and 4 pF a side at tt, ss_hot and ff_hot, the model's switch alone beside each | doc/datasheet.md (Load capacitance) |
+| `make body-tie` | switch_sfdr and th_sfdr with the main switches' body at vss beside the product, schematic pair, at 4.84 and 24.84 MHz, tt and ss_hot, the model's switch alone beside each | doc/datasheet.md (What the body tie buys) |
 
 `make` builds the FSM's d_cosim library into `build/cosim` (Verilator through `ngspice vlnggen`),
 draws the switch pair into `build/layout` (Magic) and installs matplotlib from PyPI into
