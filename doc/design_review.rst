@@ -154,9 +154,9 @@ are in the README's results table, from the CI run named there.
        comparator and the divider. The in-place run stays in the bench model as its check.
      - row model_hold_check (HD3 of the two curves within 1.5 dB) at every corner; the cut-down
        runs in doc/failures.md (Model, entry 4)
-   * - S1's pedestal applied at the model's one sampling instant would have put the model about
-       22 dB below the whole circuit at tt, because S2 opens first and the top plates keep
-       their charge, so S1's pedestal never reaches the held output.
+   * - S1's pedestal applied at the model's one sampling instant would have put the model's
+       SFDR about 22 dB under the whole circuit's at tt, because S2 opens first and the top
+       plates keep their charge, so S1's pedestal never reaches the held output.
      - serious
      - Two sampling paths: the switch alone carries S1's pedestal at S1's opening, the whole
        circuit carries T's pedestal at S2's opening and the hold stage's curve.
@@ -166,9 +166,9 @@ are in the README's results table, from the CI run named there.
        trim_span 20.08 mV at ss_cold and 19.85-20.47 mV on 3 of 8 mismatch samples, because
        the tail then matches its diode and gm1 rises.
      - serious
-     - Not built yet: the OTA and the trim DAC are still drawn as plain schematics with m-free
-       single devices. Before they are drawn, both are rewritten as repeated units and the span
-       re-centred for at least 21.0 mV on every mismatch sample.
+     - Not built yet: the OTA and the trim DAC are still schematics with one wide device per
+       matched group. Before they are drawn, both are to be rewritten as repeated units and the
+       span re-centred for at least 21.0 mV on every mismatch sample.
      - none yet; trim_span_mismatch (20.80 mV at ss_cold on today's schematic) holds the row
    * - CI time breaks once a wide leaf is extracted: every finger becomes a device, and the
        split OTA took th_step from 122 to 265 CPU-s, which would put CI at 280-330 CPU-minutes.

@@ -9,6 +9,11 @@ reset release a SystemVerilog successive-approximation FSM trims the OTA's offse
 6-bit current DAC on the folding nodes, reading a StrongARM comparator; it runs inside the
 whole-circuit transient through ngspice's d_cosim with Verilator.
 
+Each switch's body is tied to its source while it tracks, so its threshold does not follow the
+input. Against the same switch with its body at vss, the tie gains about 2 dB on the pair alone
+(80.6 against 78.6 dBc at tt, schematic pair) and nothing measurable in the whole circuit at
+4.84 MHz, where the hold stage sets the SFDR (`make body-tie`, doc/datasheet.md).
+
 ```
  vinp -200R- S1+ --- B+ --+--||-- T+ --+-- S2+ (p1e) -- vcmi ~0.5 V
           (bootstrapped,  |  Cs+ 2 pF  |

@@ -36,9 +36,11 @@ value late in ph2.
 S1 is bootstrapped: a 1 pF MIM capacitor, charged to about vdd in hold, is placed between the
 switch's source and gate in track, so its gate-source voltage stays constant over the input
 range. Its body is tied to its source through a small switch in the same isolated p-well, so
-the threshold does not follow the input. What is left of the distortion is the switch's
-on-resistance against the 2 pF load and the junction charge of its drain, which the
-differential pair cancels to second order.
+the threshold does not follow the input. Measured, that tie gains about 2 dB on the pair alone
+and nothing measurable in the whole circuit at 4.84 MHz (see "What the body tie buys"). The
+pair alone is limited by the charge that its bootstrap's turn-off leaves on B (79.3-83.7 dBc
+onto 2 pF). In the product S2 opens first, so that charge does not reach the held output, and
+the hold stage sets the SFDR.
 
 ## Calibration
 
@@ -78,78 +80,189 @@ extraction with every other block as a schematic.
 
 ## Model
 
-model/gaybo_th_model.sv is a real-number SystemVerilog model of the whole track-and-hold. It
-has four parts:
+model/gaybo_th_model.sv is a real-number SystemVerilog model of the whole track-and-hold. Every
+parameter comes from a block run at the corner, and none from a run of gaybo_th itself. It has
+four parts:
 
 - **Track.** Each side of the switch follows the Volterra paper on the bootstrap switch. The
   kernels V1, V2, V3 are integrated in the time domain, as eq. (13), from the measured
   on-conductance g(v) = G0 + G1 v + G2 v^2 + G3 v^3. The bench's 200 ohm source is folded into
   an effective conductance, and the square-law term is kept. The closed forms (14)-(16) and
   (20)-(22), with eq. (5), give the analysis figures below.
-- **Sampling.** Each side is sampled when p1e opens S2. The top plate sits Ron_S2 Cs dV/dt above
-  vcmi in track, so the instant moves with the input's slope. That error is even-order and
-  cancels between the sides.
-- **Hold.** The held value is the sample less a held-error polynomial E0..E5. The polynomial
-  is the hold stage's closed-loop static curve, read 48 ns into hold as the converter reads it.
-  The output moves toward that value with one pole and a slew limit. Trim codes away from 32
-  move it by LSB/beta.
+- **Sampling, two paths.** The switch alone samples when S1 opens, and leaves its pedestal on
+  B: each side's held step against its input level, a cubic, scaled with B's capacitance
+  because it is charge. In the product S2 and S2x open first and the top plates keep their
+  charge from then on, so S1's pedestal never reaches the output. The whole-circuit path
+  samples when p1e opens S2 and adds T's pedestal, each side's held error against its input
+  level. The top plate sits Ron_S2 Cs dV/dt above vcmi in track, so that instant moves with
+  the input's slope. That error is even-order and cancels between the sides.
+- **Hold.** The held value is the sample less the hold stage's static curve E0..E5, read 48 ns
+  into hold as the converter reads it. The output moves toward that value with one pole and a
+  slew limit. Trim codes away from 32 move it by LSB/beta.
 - **Calibration.** The OTA runs open loop with finite gain. The comparator has an offset and
   Gaussian noise. The FSM's bench uses this part as its plant.
 
-model/extract.tcl sets the parameters at each corner from block runs:
+model/extract.tcl runs these block decks at each corner:
 
-| parameter | block run | tt |
+| parameters | block run | tt |
 |---|---|---|
-| G0..G3 per side | extracted pair with ideal clocks, +/-50 uA forced into B in track at 13 input levels (extract_switch) | 24.8 mS, -0.43 mS/V |
-| k, Cch, Cgd | the main switch device alone: gon against gate voltage, gate capacitance on and off (extract_device) | 13.4 mA/V2, 12.8 fF, 5.0 fF |
-| CL, beta, Ron_S2, open-loop gain and offset | the OTA with the top-plate switches, DC servo and AC (extract_ota) | 2.05 pF, 0.718, 322 ohm, 71 dB |
-| E0..E5, pole, slew, p1e fall rate | the whole circuit at test = 1 with DC input levels, +/-0.15 to +/-0.6 V (extract_hold) | 3.4 ns, 66 V/us, 43 V/ns |
+| G0..G3 per side | extract_switch: the pair with ideal clocks, +/-50 uA forced into B in track at 13 input levels | 24.8 mS, -0.43 mS/V |
+| k, Cch, Cgd | extract_device: the main switch device alone, gon against gate voltage, gate capacitance on and off | 13.4 mA/V2, 12.8 fF, 5.0 fF |
+| S1 pedestal PS0..PS3 per side, B's capacitance | extract_pedestal: the pair alone through 200 ohm onto a 2 pF MIM a side, 13 DC levels from 0.6 to 1.2 V, B read 48 ns after S1 opens | -30.3 mV at 0.9 V, cubic -4.4 and -5.1 mV/V3 |
+| T pedestal PT0..PT3 per side | extract_top_pedestal: Cs, S2, S2x and S3 with the pair driving B on the clock generator's phases, an ideal amplifier closing each side in hold, the same levels | +2.9 mV, cubic 0.06 mV/V3 |
+| CL, beta, Ron_S2, open-loop gain and offset | extract_ota: the OTA with the top-plate switches, a DC servo and AC | 2.05 pF, 0.718, 322 ohm, 71 dB |
+| E0..E5, pole, slew, p1e fall rate | extract_hold_block: the hold stage's blocks (OTA, CMFB, DAC at code 32, pair and wells, clock generator, bias mirrors, Cs, S2, S2x, S3, S4), the FSM's pins tied as after ready, no comparator, vcmi and vocm from sources, 8 DC levels from -0.6 to 0.6 V | 3.35 ns, 66 V/us, 43 V/ns |
 
-The hold stage's curve is taken in place. Its nonlinear part is a few uV at full scale and it
-moves with the bias, the common modes and the CMFB's state. A DC sweep of the OTA alone read
-the HD3 6 dB high (doc/failures.md). The bench `model` runs the extraction, the model on
-th_sfdr's stimulus (Icarus) and its own whole-circuit run, all at one corner.
+The block run's outputs carry T's pedestal, because the pair drives B there too. The
+extraction adds the differential pedestal back at each level, so the hold curve is the hold
+stage's own and T's pedestal is counted once, at the sampling instant.
 
-| corner | whole circuit SFDR | model SFDR | difference (<= 3 dB) |
+The hold curve is the hard part. Its nonlinear part is a few uV at full scale, read where a
+slow part of the settling still counts. The in-place run was cut down one block at a time at
+tt and ss_hot (doc/failures.md, Model, entry 4), and every block of the hold stage had to
+stay. Ideal bias currents moved E3 by 2.5 dB at ss_hot, a fixture in place of the pair by 11 to
+16 dB, fixed DAC currents E5 by 2.4 dB, and a static loop in place of the SC CMFB E5 by 23 to
+33 dB. The cause is a common-mode step. S1's opening pulls about 60 fC out of each B after S2
+has opened, which drops the floating top plates from 0.50 to 0.28 V. S3 passes that step to
+the outputs in hold, and the SC CMFB is still taking it back at the read, with a loop gain that
+differs a little from level to level. So the block run is the core less the FSM, the
+comparator and the common-mode divider. Nothing smaller reproduced E3 and E5 within 1 dB at
+both corners. The steps, each a copy of the in-place deck with one change (E3 in V/V3, E5 in
+V/V5, HD3 of the fit at full scale):
+
+| step | tt: E3 / E5 / HD3 | ss_hot: E3 / E5 / HD3 | kept |
 |---|---|---|---|
-| tt | 102.6 dBc | 103.6 dBc | 1.0 dB |
-| ss_cold | 102.6 dBc | 100.3 dBc | 2.3 dB |
-| ss_hot | 84.8 dBc | 83.9 dBc | 0.9 dB |
-| ff_hot | 95.1 dBc | 95.0 dBc | 0.2 dB |
+| in place (whole circuit, test = 1) | 8.50e-5 / -3.10e-5 / -103.88 dBc | -3.31e-5 / 1.48e-3 / -84.87 dBc | reference |
+| ideal 10 uA bias currents | 9.36e-5 / 3.34e-5 / -100.19 dBc | -4.42e-5 / 1.80e-3 / -83.25 dBc | no |
+| vcmi and vocm from sources | 8.54e-5 / -3.14e-5 / -103.85 dBc | -3.18e-5 / 1.48e-3 / -84.89 dBc | yes |
+| a 200 ohm fixture in place of the pair | 1.28e-5 / 1.58e-5 / -114.91 dBc | -1.14e-4 / 1.50e-3 / -85.91 dBc | no |
+| fixed currents in place of the DAC | 9.17e-5 / -4.12e-5 / -103.64 dBc | -2.97e-5 / 1.43e-3 / -85.18 dBc | no |
+| the comparator removed | 8.63e-5 / -3.41e-5 / -103.90 dBc | -3.04e-5 / 1.47e-3 / -84.92 dBc | yes |
+| the FSM removed, its pins tied (the block run) | 8.63e-5 / -3.42e-5 / -103.90 dBc | -3.06e-5 / 1.47e-3 / -84.92 dBc | yes |
+| a static common-mode loop in place of the SC CMFB, gain 0.21 from its block run | 8.05e-5 / -4.24e-4 / -100.07 dBc | not run | no |
 
-These figures come from the bench `model` in the CI run of commit bfe230f. Runs of
-`signoff sim signoff/gaybo.toml model` at each corner on commit 43b6d8f gave the same. The
-worst spur is HD3 at every corner, and it comes from the hold stage.
+The runs were copies of model/extract_hold.spice at tt and ss_hot, through `signoff sim` on
+commit c0609c9's netlists. With the clock generator's edges replayed from its own block run,
+E5 moved by 2.3 dB at tt (p1e fell at 53 V/ns against 43 in place), so gaybo_clkgen stays. The bench `model` also runs the curve in place in the whole circuit
+(model/extract_hold.spice) and holds the HD3 of the two fits within 1.5 dB (row
+model_hold_check).
 
-The switch's own kernels matter little in the product. These figures are printed by the bench
-`model` in the release run of bfe230f:
+The bench `model` runs the extraction, the model through both paths on th_sfdr's stimulus
+(Icarus), and its own runs of th_sfdr, switch_sfdr and the curve in place, all at one corner.
+Its figures at the four corners, from `signoff sim signoff/gaybo.toml model --corner C` on
+commit 2827fad:
 
-- Track-mode HD3 at 4.84 MHz is -135 to -136 dBc. HD2 is -99 to -107 dBc a side, and the pair
-  cancels it.
-- With the sampling errors of eqs. (20)-(22), the switch alone onto 2 pF gives -108 to
-  -130 dBc.
-- Measured alone (switch_sfdr), the pair reads 79-84 dBc. That figure is set by something
-  eqs. (20)-(22) leave out, such as the gate's finite fall time (the paper's fifth error
-  source) or the drain junction's charge. We did not run a case that tells which one. In the
-  product the top plate sets the instant, so S1's opening does not count.
+| corner | whole circuit | model | difference (<= 3 dB) | pair alone | model's switch alone | difference (<= 3 dB) | hold curve HD3, block run / in place |
+|---|---|---|---|---|---|---|---|
+| tt | 102.60 dBc | 103.64 dBc | 1.04 dB | 79.73 dBc | 79.40 dBc | 0.33 dB | -103.90 / -103.88 dBc |
+| ss_cold | 102.60 dBc | 99.99 dBc | 2.61 dB | 83.65 dBc | 82.98 dBc | 0.67 dB | -99.99 / -100.29 dBc |
+| ss_hot | 84.78 dBc | 83.93 dBc | 0.85 dB | 82.41 dBc | 81.99 dBc | 0.42 dB | -84.92 / -84.87 dBc |
+| ff_hot | 95.14 dBc | 94.93 dBc | 0.21 dB | 79.34 dBc | 78.80 dBc | 0.54 dB | -94.93 / -94.98 dBc |
+
+The whole-circuit and pair-alone figures are on the extracted pair. The worst spur is HD3 at every corner
+on both paths. In the whole circuit it comes from the hold stage. At ss_cold the model follows
+the block run's curve, which matches the curve in place within 0.3 dB, while the whole
+circuit with a sine reads 2.3 dB better than its own DC curve. That is the largest difference
+of the four. The whole-circuit path does not read S1's pedestal, and the row model_s1_pedestal
+guards that: zeroing the pedestal moves the model's whole-circuit SFDR by 0.00 dB at every
+corner (at most 0.1 dB).
+
+The switch's Volterra kernels matter little in either path. These are printed by the bench
+`model` at tt:
+
+- Track-mode HD3 at 4.84 MHz is -136 dBc, and HD2 is -104 dBc a side, which the pair cancels.
+- With the sampling errors of eqs. (20)-(22), the switch alone onto 2 pF gives -108 dBc.
+- The extracted S1 pedestal alone gives -79.5 dBc onto 2 pF, within 0.3 dB of switch_sfdr.
+
+### What sets the pair's SFDR alone
+
+The pair alone is limited by the charge it leaves on B as it opens. That error is static:
+switch_sfdr at bins 3 and 31 agree within 0.2 dB, and the pedestal taken at DC levels gives
+HD3 within 0.3 dB of switch_sfdr at tt. We told the mechanisms apart with short runs at tt,
+copies of model/extract_pedestal.spice on the extracted pair unless named:
+
+| run | HD3 of the pedestal, dBc |
+|---|---|
+| as built | -79.5 |
+| source resistance 1 ohm instead of 200 ohm | -105.1 |
+| both wells held at their inputs (10 mS) until bhold rises | -79.1 |
+| B read before bhold rises | -79.6 |
+| schematic pair as built | -80.1 |
+| schematic pair, the boost capacitor's bottom-plate pull-down mcn at 0.42 um instead of 4 um | -91.4 |
+| schematic pair, m9s at 0.42 um instead of 2 um | -80.5 |
+| the main device alone with an ideal bootstrapped gate (vin + 1.666 V) falling linearly to vss in 0.1, 0.3, 1 or 3 ns, body to source | -138 to -112 |
+
+As s1 falls, s1b turns mcn on and pulls the boost capacitor's bottom plate to vss while m9,
+whose gate is the boosted gp, still ties that plate to the input. The current drawn through the
+200 ohm source dips the input by 103 mV at a 0.6 V level and 161 mV at 1.2 V while S1 still
+conducts, and part of that dip is held on B. The charge is set by the bootstrap's drive, not
+by the load, so the error scales as 1/C. The gate's input-dependent instant would give an error
+that grows with the input's slope, and the error is static. The split of the channel charge
+gives -112 dBc or less on the ideal device. The gate-source voltage does follow the input
+through the gate node's junctions (1.6745 to 1.6574 V in track over the range, a cubic part of
+3 mV/V3), but with 12.8 fF of channel charge that moves the pedestal's cubic by about 1/500 of
+what is measured. Turning mcn on after S1 is off would improve the pair alone. The product does
+not need it, because the pair's pedestal does not reach the held output.
 
 ### Load capacitance
 
-| load | value | source |
-|---|---|---|
-| used | 2 pF MIM a side | kT/C noise: 2kT/Cs is 70 uV at 85 C of the 180 uV budget |
-| eq. (23), cancels the first-order sampling error | 0.25-0.47 fF over the corners | extracted Cgd, Cch, beta |
-| eqs. (5) and (20)-(22), pair alone meets 72 dBc | from 0.010-0.035 pF up to at least 1 nF (the end of the scan) | model bench, cl_min_pf and cl_max_pf |
+The pair's SFDR alone against its load comes from transistor runs (`make switch-load`, on
+commit 2827fad): switch_sfdr on the extracted pair with a MIM a side drawn as the product's,
+its side scaled by the square root of the load (two of the product's plates for 4 pF). The
+model's switch alone is printed beside each, with the extracted pedestal scaled by B's
+capacitance.
 
-With the body tied to the source, the body-effect terms beta3 to beta5 are nearly gone. Charge
-injection is then almost linear in the input, so the analysis sets no useful lower bound on
-the load.
+| load a side | tt: pair / model | ss_hot: pair / model | ff_hot: pair / model |
+|---|---|---|---|
+| 0.2 pF | 63.61 / 59.60 dBc | 66.45 / 62.21 dBc | 63.28 / 58.90 dBc |
+| 0.5 pF | 69.08 / 67.42 dBc | 71.81 / 70.02 dBc | 68.60 / 66.79 dBc |
+| 1 pF | 74.24 / 73.40 dBc | 76.87 / 75.99 dBc | 73.76 / 72.79 dBc |
+| 2 pF | 79.73 / 79.40 dBc | 82.41 / 81.99 dBc | 79.34 / 78.80 dBc |
+| 4 pF | 85.48 / 85.41 dBc | 88.25 / 88.01 dBc | 85.20 / 84.81 dBc |
+
+- 1 pF is the smallest of these loads that meets 72 dBc at every corner (73.76 dBc at ff_hot).
+  0.5 pF misses at all three.
+- 2 pF a side is used, because kT/C sets it: 2kT/Cs is 70 uV at 85 C of the 180 uV budget.
+- The model's 1/C scaling agrees within 1 dB from 1 pF up. It reads 1.7-1.8 dB low at 0.5 pF
+  and about 4 dB low at 0.2 pF, where the charge that reaches B is no longer fixed by the
+  bootstrap alone.
+- Eq. (23) of the Volterra paper gives 0.25-0.47 fF over the corners (extracted Cgd, Cch and
+  beta). That is the load at which the first-order sampling errors of eq. (20) cancel, a
+  condition on the gain, not a bound on distortion.
+
+### What the body tie buys
+
+The body tie was measured, not assumed (`make body-tie`, on commit 2827fad). The same
+decks ran with only the main switches' body moved to vss, a conventional bootstrapped switch,
+beside the product. Both versions are the schematic pair, because the variant has no layout.
+The input was at 4.84375 MHz and at 24.84375 MHz, undersampled onto the same bin 31.
+
+| figure | input | tt: bulk-tied / body at vss | ss_hot: bulk-tied / body at vss |
+|---|---|---|---|
+| pair alone, switch_sfdr | 4.84 MHz | 80.59 / 78.62 dBc | 83.52 / 81.75 dBc |
+| pair alone, switch_sfdr | 24.84 MHz | 79.96 / 78.75 dBc | 83.66 / 81.55 dBc |
+| model's switch alone | 4.84 MHz | 80.06 / 78.24 dBc | 83.36 / 81.30 dBc |
+| model's switch alone | 24.84 MHz | 80.11 / 78.30 dBc | 83.44 / 81.30 dBc |
+| whole circuit, th_sfdr | 4.84 MHz | 103.69 / 104.03 dBc | 85.11 / 85.28 dBc |
+| whole circuit, th_sfdr | 24.84 MHz | 85.38 / 83.89 dBc | 80.69 / 79.36 dBc |
+
+At this design point the body tie buys 1.2 to 2.1 dB on the switch alone. The model's switch
+path, extracted from each version's own block runs with their body-effect terms, predicts 1.8
+to 2.1 dB. In the whole circuit the tie buys nothing measurable at the specified 4.84 MHz (the
+variant reads 0.2-0.3 dB better) and 1.3-1.5 dB at 24.84 MHz. At 4.84 MHz the switch alone is
+set by its turn-off charge and the whole circuit by the hold stage, so the body-effect terms
+are not what limits either figure. At 24.84 MHz the whole circuit loses 18 dB at tt to an error
+that grows with the input's slope, which the model's static curves do not carry; we did not
+run down its mechanism.
+
+### Faults
 
 A slip in the OTA is caught and moves the model's figure as well. The planted fault
 circuit_ota_cascode_length draws the NMOS cascodes at L = 3 um. It fails hold_pm at 53.7
-degrees (tt) and 53.3 degrees (ss_hot). At tt the whole circuit's SFDR falls to 80.0 dBc and
-the model follows to 79.7 dBc. These figures come from `signoff sim` of ota_ac and of model on
-a patched copy. CI's fault run catches the fault through hold_pm.
+degrees (tt) and 53.3 degrees (ss_hot). On a patched copy of commit fb21d56 at tt, the whole
+circuit's SFDR falls to 80.04 dBc and the model, with its curve from the block run, follows to
+79.70 dBc (`signoff sim signoff/gaybo.toml model --corner tt`). CI's fault run catches the
+fault through hold_pm.
 
 ## Logic
 
