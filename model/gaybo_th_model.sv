@@ -125,9 +125,9 @@ module gaybo_th_model #(
   // Switch alone: S1 opens onto its load and leaves its pedestal on B. The pedestal is charge,
   // so it scales with B's capacitance.
   // Whole circuit: S2 opens first, on phi1e, DT0 after ph1 falls, and the top plates' charge is
-  // kept from then on, so S1's pedestal never reaches the output; T's own pedestal does. The top
-  // plate rises with the input slope, so S2 opens DT2 per V/ns earlier, and each side's sample
-  // moves by -DT2 (dV/dt)^2, even order.
+  // kept from then on, so S1's pedestal never reaches the output differentially (its common-mode
+  // step is in the hold curve); T's own pedestal does. The top plate rises with the input slope,
+  // so S2 opens DT2 per V/ns earlier, and each side's sample moves by -DT2 (dV/dt)^2, even order.
   real kq, vtr_p, vtr_n;
   always @(negedge ph1) if (!cal) begin
     vtr_p = v1[0] + v2[0] + v3[0];

@@ -40,12 +40,12 @@ failure notes.
 
 ## Results
 
-Figures from the CI run of commit bfe230f on a clean clone (2026-12-25, `.ci/run`, 8 cores):
+Figures from the CI run of commit 0343d51 on a clean clone (2026-12-25, `.ci/run`, 8 cores):
 `signoff run signoff/gaybo.toml` and `signoff run signoff/gaybo_switch_pair.toml` through
 `make test`. The switch pair is drawn and simulated as Magic's C-only extraction (extracted),
 with its well junctions beside it as a schematic; every other block is a transistor-level
 schematic, and the FSM runs in d_cosim. The model's figures are the real-number model's, from
-parameters extracted at the same corner. The verdict of the two runs is the sign-off, not this
+parameters that its block runs extract at the same corner. The verdict of the two runs is the sign-off, not this
 table.
 
 | row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | view | status |
@@ -66,7 +66,7 @@ table.
 | hold_pm | phase margin of the hold loop (ota_ac) | >= 60 deg | 72.2 | 69.1 | 72.3 | 73.8 | schematic | met |
 | cmfb_settle | output CM against vocm 2 us after power-up (ota_cmfb_tran) | -20 .. 20 mV | 0.25 | -0.12 | 10.68 | 0.10 | schematic | met |
 | fsm_bench | failures in the FSM's bench around the model (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
-| model_match | \|model SFDR - whole-circuit SFDR\| at 4.84 MHz full scale (model) | <= 3 dB | 1.00 | 2.32 | 0.90 | 0.16 | model against extracted pair | met |
+| model_match | \|model SFDR - whole-circuit SFDR\| at 4.84 MHz full scale (model) | <= 3 dB | 1.04 | 2.61 | 0.85 | 0.21 | model against extracted pair | met |
 | model_sfdr | model SFDR at tt, stretch (model) | >= 70 dBc | 103.6 | | | | model | met |
 | fsm_reset | unknown outputs in the reset test, RTL and gate level, Icarus (fsm_reset) | <= 0 | 0 (no corner) | | | | logic | met |
 | fsm_routed | DRC, Magic DRC, antenna, unrouted and LVS violations of the routed FSM (fsm_flow) | <= 0 | 0 (no corner) | | | | logic, sky130hd | met |
@@ -85,6 +85,9 @@ Rows of the project's own, in signoff/gaybo.toml:
 | switch_sfdr_mismatch | switch_sfdr, worst of 8 mismatch samples (switch_sfdr) | >= 72 dBc | 79.57 | 83.46 | 82.35 | 79.21 | extracted |
 | th_sfdr_mismatch | th_sfdr, worst of 4 mismatch samples (th_sfdr) | >= 62 dBc | 100.28 | | | | extracted pair |
 | trim_span_mismatch | trim_span, worst of 8 mismatch samples (trim_span) | >= 20 mV | 24.34 | 20.80 | 26.17 | 27.29 | schematic |
+| model_switch_match | \|model's switch alone - switch_sfdr\|, 2 pF a side (model) | <= 3 dB | 0.33 | 0.67 | 0.42 | 0.54 | model against extracted pair |
+| model_s1_pedestal | model's whole-circuit SFDR moved by zeroing S1's pedestal (model) | <= 0.1 dB | 0.00 | 0.00 | 0.00 | 0.00 | model |
+| model_hold_check | \|HD3 of the hold curve, block run - in place\| (model) | <= 1.5 dB | 0.02 | 0.30 | 0.05 | 0.05 | schematic, extracted pair |
 
 The drawn pair's own configuration signs off with zero
 DRC errors, an LVS match (42 devices), an area of 3616 um2 (70.9 x 50.2 um) and two planted
@@ -97,10 +100,10 @@ cascodes drawn at L = 3 um (hold_pm) and the FSM's ota_rst left out of trials 2 
 covers it, is `doc/design_review.rst`. Design failures met on the way are in
 `doc/failures.md`.
 
-The CI run took 20.9 minutes of wall time and 148.5 CPU-minutes for `make test` on 8 cores;
+The CI run took 21.8 minutes of wall time and 161.1 CPU-minutes for `make test` on 8 cores;
 `.ci/run` prints both. Both signoff/gaybo_switch_pair.toml and signoff/gaybo.toml ended
-SIGNOFF PASS, and so did `signoff run --release` of each on the same commit (18.4 minutes for
-the whole circuit's).
+SIGNOFF PASS, and so did `signoff run --release` of each on the same commit (22.1 minutes and
+172 CPU-minutes for the whole circuit's).
 
 ## Use
 

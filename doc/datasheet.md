@@ -39,8 +39,8 @@ range. Its body is tied to its source through a small switch in the same isolate
 the threshold does not follow the input. Measured, that tie gains about 2 dB on the pair alone
 and nothing measurable in the whole circuit at 4.84 MHz (see "What the body tie buys"). The
 pair alone is limited by the charge that its bootstrap's turn-off leaves on B (79.3-83.7 dBc
-onto 2 pF). In the product S2 opens first, so that charge does not reach the held output, and
-the hold stage sets the SFDR.
+onto 2 pF). In the product S2 opens first, so that charge does not reach the held output as a
+differential error, and the hold stage sets the SFDR.
 
 ## Calibration
 
@@ -55,7 +55,7 @@ sample.
 ## Key parameters
 
 Min, typical (tt) and max over the four corners of the specification, from the CI run of
-commit bfe230f named in the README. "Extracted pair" means the switch pair as Magic's C-only
+commit 0343d51 named in the README. "Extracted pair" means the switch pair as Magic's C-only
 extraction with every other block as a schematic.
 
 | parameter | min | typ | max | limit | view, bench |
@@ -73,7 +73,9 @@ extraction with every other block as a schematic.
 | largest gate voltage, sampling path | 1.720 V | 1.822 V | 1.922 V (ff_hot) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
 | largest gate voltage at 1.9 V, -40 C | | 1.926 V | 1.934 V (sf) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
 | hold-loop phase margin | 69.1 deg (ss_cold) | 72.2 deg | 73.8 deg | >= 60 deg | schematic, ota_ac |
-| model SFDR against the whole circuit's, same stimulus | 0.16 dB (ff_hot) | 1.00 dB | 2.32 dB (ss_cold) | <= 3 dB | model, model |
+| model SFDR against the whole circuit's, same stimulus | 0.21 dB (ff_hot) | 1.04 dB | 2.61 dB (ss_cold) | <= 3 dB | model against extracted pair, model |
+| model's switch alone against the pair alone, 2 pF a side | 0.33 dB | 0.33 dB | 0.67 dB (ss_cold) | <= 3 dB (project) | model against extracted pair, model |
+| hold curve's HD3, block run against in place | 0.02 dB | 0.02 dB | 0.30 dB (ss_cold) | <= 1.5 dB (project) | schematic and extracted pair, model |
 | model SFDR at tt | | 103.6 dBc | | >= 70 dBc (stretch) | model, model |
 | FSM slack, 5% derate | 0.226 ns (fast) | | 0.831 ns (slow) | >= 0 ns | routed, fsm_flow |
 | switch pair area | | 3616 um2 | | | drawn, 70.9 x 50.2 um |
@@ -92,10 +94,11 @@ four parts:
 - **Sampling, two paths.** The switch alone samples when S1 opens, and leaves its pedestal on
   B: each side's held step against its input level, a cubic, scaled with B's capacitance
   because it is charge. In the product S2 and S2x open first and the top plates keep their
-  charge from then on, so S1's pedestal never reaches the output. The whole-circuit path
-  samples when p1e opens S2 and adds T's pedestal, each side's held error against its input
-  level. The top plate sits Ron_S2 Cs dV/dt above vcmi in track, so that instant moves with
-  the input's slope. That error is even-order and cancels between the sides.
+  charge from then on, so S1's pedestal never reaches the output differentially (its
+  common-mode step is carried in the hold curve, below). The whole-circuit path samples when
+  p1e opens S2 and adds T's pedestal, each side's held error against its input level. The top
+  plate sits Ron_S2 Cs dV/dt above vcmi in track, so that instant moves with the input's slope.
+  That error is even-order and cancels between the sides.
 - **Hold.** The held value is the sample less the hold stage's static curve E0..E5, read 48 ns
   into hold as the converter reads it. The output moves toward that value with one pole and a
   slew limit. Trim codes away from 32 move it by LSB/beta.
@@ -142,15 +145,15 @@ V/V5, HD3 of the fit at full scale):
 | a static common-mode loop in place of the SC CMFB, gain 0.21 from its block run | 8.05e-5 / -4.24e-4 / -100.07 dBc | not run | no |
 
 The runs were copies of model/extract_hold.spice at tt and ss_hot, through `signoff sim` on
-commit c0609c9's netlists. With the clock generator's edges replayed from its own block run,
-E5 moved by 2.3 dB at tt (p1e fell at 53 V/ns against 43 in place), so gaybo_clkgen stays. The bench `model` also runs the curve in place in the whole circuit
-(model/extract_hold.spice) and holds the HD3 of the two fits within 1.5 dB (row
-model_hold_check).
+commit c0609c9's netlists. With the clock generator's edges replayed from its own block run, E5
+moved by 2.3 dB at tt (p1e fell at 53 V/ns against 43 in place), so gaybo_clkgen stays. The
+bench `model` also runs the curve in place in the whole circuit (model/extract_hold.spice) and
+holds the HD3 of the two fits within 1.5 dB (row model_hold_check).
 
 The bench `model` runs the extraction, the model through both paths on th_sfdr's stimulus
 (Icarus), and its own runs of th_sfdr, switch_sfdr and the curve in place, all at one corner.
-Its figures at the four corners, from `signoff sim signoff/gaybo.toml model --corner C` on
-commit 2827fad:
+Its figures at the four corners, from the bench `model` in the CI run of commit 0343d51 (runs
+of `signoff sim signoff/gaybo.toml model --corner C` on commit 2827fad gave the same):
 
 | corner | whole circuit | model | difference (<= 3 dB) | pair alone | model's switch alone | difference (<= 3 dB) | hold curve HD3, block run / in place |
 |---|---|---|---|---|---|---|---|
@@ -159,13 +162,13 @@ commit 2827fad:
 | ss_hot | 84.78 dBc | 83.93 dBc | 0.85 dB | 82.41 dBc | 81.99 dBc | 0.42 dB | -84.92 / -84.87 dBc |
 | ff_hot | 95.14 dBc | 94.93 dBc | 0.21 dB | 79.34 dBc | 78.80 dBc | 0.54 dB | -94.93 / -94.98 dBc |
 
-The whole-circuit and pair-alone figures are on the extracted pair. The worst spur is HD3 at every corner
-on both paths. In the whole circuit it comes from the hold stage. At ss_cold the model follows
-the block run's curve, which matches the curve in place within 0.3 dB, while the whole
-circuit with a sine reads 2.3 dB better than its own DC curve. That is the largest difference
-of the four. The whole-circuit path does not read S1's pedestal, and the row model_s1_pedestal
-guards that: zeroing the pedestal moves the model's whole-circuit SFDR by 0.00 dB at every
-corner (at most 0.1 dB).
+The whole-circuit and pair-alone figures are on the extracted pair. The worst spur is HD3 at
+every corner on both paths. In the whole circuit it comes from the hold stage. At ss_cold the
+model follows the block run's curve, which matches the curve in place within 0.3 dB, while the
+whole circuit with a sine reads 2.3 dB better than its own DC curve. That is the largest
+difference of the four. The whole-circuit path does not read S1's pedestal, and the row
+model_s1_pedestal guards that: zeroing the pedestal moves the model's whole-circuit SFDR by
+0.00 dB at every corner (at most 0.1 dB).
 
 The switch's Volterra kernels matter little in either path. These are printed by the bench
 `model` at tt:
@@ -178,8 +181,9 @@ The switch's Volterra kernels matter little in either path. These are printed by
 
 The pair alone is limited by the charge it leaves on B as it opens. That error is static:
 switch_sfdr at bins 3 and 31 agree within 0.2 dB, and the pedestal taken at DC levels gives
-HD3 within 0.3 dB of switch_sfdr at tt. We told the mechanisms apart with short runs at tt,
-copies of model/extract_pedestal.spice on the extracted pair unless named:
+HD3 within 0.3 dB of switch_sfdr at tt. We told the mechanisms apart with short runs at tt on
+commit c0609c9's netlists, copies of model/extract_pedestal.spice on the extracted pair unless
+named:
 
 | run | HD3 of the pedestal, dBc |
 |---|---|
@@ -200,9 +204,10 @@ by the load, so the error scales as 1/C. The gate's input-dependent instant woul
 that grows with the input's slope, and the error is static. The split of the channel charge
 gives -112 dBc or less on the ideal device. The gate-source voltage does follow the input
 through the gate node's junctions (1.6745 to 1.6574 V in track over the range, a cubic part of
-3 mV/V3), but with 12.8 fF of channel charge that moves the pedestal's cubic by about 1/500 of
-what is measured. Turning mcn on after S1 is off would improve the pair alone. The product does
-not need it, because the pair's pedestal does not reach the held output.
+3 mV/V3), but with 12.8 fF of channel charge that moves the pedestal's cubic by less than
+1/400 of what is measured. Turning mcn on after S1 is off would improve the pair alone. The
+product does not need it: the pedestal's differential part never reaches the held output, and
+its common-mode part is carried in the hold curve (see Model).
 
 ### Load capacitance
 
@@ -258,11 +263,12 @@ run down its mechanism.
 ### Faults
 
 A slip in the OTA is caught and moves the model's figure as well. The planted fault
-circuit_ota_cascode_length draws the NMOS cascodes at L = 3 um. It fails hold_pm at 53.7
-degrees (tt) and 53.3 degrees (ss_hot). On a patched copy of commit fb21d56 at tt, the whole
-circuit's SFDR falls to 80.04 dBc and the model, with its curve from the block run, follows to
-79.70 dBc (`signoff sim signoff/gaybo.toml model --corner tt`). CI's fault run catches the
-fault through hold_pm.
+circuit_ota_cascode_length draws the NMOS cascodes at L = 3 um. In CI's fault run of commit
+0343d51 it fails hold_pm at 51.0 (ss_cold) to 55.4 degrees (ff_hot), 53.7 at tt. On a patched
+copy of commit fb21d56 at tt (its netlists and its model's whole-circuit path are those of
+0343d51), the whole circuit's SFDR falls to 80.04 dBc and the model, with its curve from the
+block run, follows to 79.70 dBc (`signoff sim signoff/gaybo.toml model --corner tt`). CI's
+fault run catches the fault through hold_pm.
 
 ## Logic
 

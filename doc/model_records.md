@@ -4,8 +4,11 @@ The rows that CI judges use 64 coherent samples at one input frequency and 16 mi
 a corner. The records in this note take longer than that, so they run on the real-number model
 (model/gaybo_th_model.sv), with its parameters extracted fresh at each corner by the bench
 `model`. The whole circuit is run only where a record needs transistors to check the model.
-Every figure below comes from the run of commit b8856b4 named under each record. We ran it
-from an empty build/records, and it also wrote the plots in doc/plots. Nothing is missed.
+The model takes its hold curve from the block run of the hold stage and its sampling paths
+from the pair's and the hold network's block runs (doc/datasheet.md, Model). Every model
+figure below comes from `make -j3 model-records` on commit 2827fad, run from an empty
+build/records, which also wrote the plots in doc/plots through `make records-plots`. The
+whole-circuit points come from `make th-sfdr-points` on the same commit. Nothing is missed.
 The closest approach to a limit is the model's 83.9 dBc at ss_hot against the whole circuit's
 62 dBc.
 
@@ -13,13 +16,13 @@ The closest approach to a limit is the model's 83.9 dBc at ss_hot against the wh
 
 | target | what it runs | time (this machine, `make -j2`) |
 |---|---|---|
-| `make model-records` | at each corner: the bench `model` through `signoff sim` (extraction, the model's 64-sample record, its own whole-circuit th_sfdr run), trim_span with its 8 mismatch samples, then Icarus on model/gaybo_th_model_tb.sv (SFDR records) and model/gaybo_th_model_cal_tb.sv (calibration); summary in build/records/summary.txt | 29.9 min wall, 59 CPU-minutes |
+| `make model-records` | at each corner: the bench `model` through `signoff sim` (extraction, the model's 64-sample record, its own whole-circuit th_sfdr run), trim_span with its 8 mismatch samples, then Icarus on model/gaybo_th_model_tb.sv (SFDR records) and model/gaybo_th_model_cal_tb.sv (calibration); summary in build/records/summary.txt | 24.9 min wall, 72 CPU-minutes (`make -j3`) |
 | `make th-sfdr-points` | th_sfdr at tt with the input at bins 3, 11, 21 and 27 of 64, whole circuit with the extracted pair, one bench a bin in build/th_sfdr_points/points.toml (which includes signoff/gaybo.toml) | 4.9 min wall, 9.8 CPU-minutes (`-j 2` inside) |
 | `make records-plots` | the three plots below from the outputs of the two targets above | seconds |
 
-- The bench `model` takes about 7 minutes a corner, most of it in its whole-circuit run. The
-  four corners run two at a time with `make -j2`. `make -j4 model-records` would run all four
-  at once, but we did not run it here because it puts four ngspice runs on the machine at once.
+- The bench `model` takes about 10 minutes a corner: the block runs, the model, and its own
+  runs of th_sfdr, switch_sfdr and the hold curve in place. With `make -j3` three corners run
+  at once.
 - One Icarus point costs 6 s (64 samples) to 9 s (100 samples). The frequency record takes
   about 200 s a corner, the amplitude record 90 s, 1000 calibrations 150 s, and the 4096-sample
   record 330 s.
@@ -37,19 +40,19 @@ DFT.
 
 | corner | model, 0.1-4.9 MHz (dBc) | model at 4.84375 MHz | whole circuit at 4.84375 MHz (bench model) | difference |
 |---|---|---|---|---|
-| tt | 103.59-103.60 | 103.60 | 102.6 | 1.0 dB |
-| ss_cold | 100.28-100.29 | 100.28 | 102.6 | 2.3 dB |
-| ss_hot | 83.87-83.88 | 83.88 | 84.78 | 0.9 dB |
-| ff_hot | 94.98 | 94.98 | 95.14 | 0.2 dB |
+| tt | 103.64 | 103.64 | 102.6 | 1.04 dB |
+| ss_cold | 99.99-100.00 | 99.99 | 102.6 | 2.61 dB |
+| ss_hot | 83.92-83.94 | 83.93 | 84.78 | 0.85 dB |
+| ff_hot | 94.93 | 94.93 | 95.14 | 0.21 dB |
 
 The whole circuit at tt with the extracted pair (`make th-sfdr-points`):
 
 | bin of 64 | input (MHz) | whole circuit SFDR (dBc) | HD3 (dBc) | HD2 (dBc) | model at the same bin (dBc) | vgs_max (V) |
 |---|---|---|---|---|---|---|
-| 3 | 0.46875 | 103.65 | -103.65 | -127.3 | 103.60 | 1.8216 |
-| 11 | 1.71875 | 102.6 | -102.6 | -127.32 | 103.60 | 1.8216 |
-| 21 | 3.28125 | 102.03 | -102.03 | -126.39 | 103.59 | 1.8216 |
-| 27 | 4.21875 | 102.54 | -102.54 | -126.77 | 103.60 | 1.8216 |
+| 3 | 0.46875 | 103.65 | -103.65 | -127.3 | 103.64 | 1.8216 |
+| 11 | 1.71875 | 102.6 | -102.6 | -127.32 | 103.64 | 1.8216 |
+| 21 | 3.28125 | 102.03 | -102.03 | -126.39 | 103.64 | 1.8216 |
+| 27 | 4.21875 | 102.54 | -102.54 | -126.77 | 103.64 | 1.8216 |
 
 - Over the band, the model's SFDR varies by less than 0.02 dB at every corner. Its HD3 comes
   from the hold stage's static curve (the E3 and E5 terms of the held error). The switch's own
@@ -68,10 +71,10 @@ The input is 4.84375 MHz (bin 31 of 64), from -42 to 0 dBFS in 3 dB steps.
 
 | corner | 0 dBFS | -3 dBFS | -6 dBFS | -12 dBFS | -24 dBFS | -42 dBFS | lowest |
 |---|---|---|---|---|---|---|---|
-| tt | 103.60 | 108.90 | 114.63 | 126.41 | 150.33 | 171.58 | 103.60 at 0 dBFS |
-| ss_cold | 100.28 | 98.22 | 101.92 | 112.52 | 136.13 | 156.55 | 98.22 at -3 dBFS |
-| ss_hot | 83.88 | 96.79 | 110.35 | 135.96 | 146.96 | 164.89 | 83.88 at 0 dBFS |
-| ff_hot | 94.98 | 105.04 | 114.13 | 129.49 | 146.47 | 164.50 | 94.98 at 0 dBFS |
+| tt | 103.64 | 108.86 | 114.54 | 126.29 | 150.20 | 172.97 | 103.64 at 0 dBFS |
+| ss_cold | 99.99 | 98.15 | 101.88 | 112.50 | 136.10 | 156.70 | 98.15 at -3 dBFS |
+| ss_hot | 83.93 | 96.82 | 110.28 | 135.28 | 146.55 | 164.50 | 83.93 at 0 dBFS |
+| ff_hot | 94.93 | 104.98 | 114.05 | 129.38 | 147.55 | 165.59 | 94.93 at 0 dBFS |
 
 - SFDR rises about 2 dB for each dB of back-off while HD3 sets it. HD2 takes over, at 1 dB/dB,
   below -27 dBFS at tt and ss_cold, -18 dBFS at ff_hot and -12 dBFS at ss_hot.
@@ -87,9 +90,9 @@ The input is 4.84375 MHz (bin 31 of 64), from -42 to 0 dBFS in 3 dB steps.
 ![long spectrum](plots/model_spectrum_tt.png)
 
 The record holds 4096 samples with the input in bin 1983 (4.8413 MHz, the odd bin nearest
-th_sfdr's input), at full scale, at tt. It reads SFDR 103.60 dBc, HD3 -103.60 dBc and HD2
--149.10 dBc, the same as the 64-sample record. The next spurs are HD5 (-133 dBc) and HD4
-(-142 dBc). Every spur down to -185 dBc is a harmonic of the input, and the bin at fs/2 is
+th_sfdr's input), at full scale, at tt. It reads SFDR 103.64 dBc, HD3 -103.64 dBc and HD2
+-149.54 dBc, the same as the 64-sample record. The next spurs are HD5 (-132 dBc) and HD4
+(-143 dBc). Every spur down to -185 dBc is a harmonic of the input, and the bin at fs/2 is
 empty.
 
 ## Calibration over offsets and trim steps
@@ -128,7 +131,6 @@ corner, with seed 1 at every corner, so each corner sees the same normalised dra
 
 - The transistor points are at tt only. At the other corners the whole circuit ran only at
   4.84375 MHz (the bench model's own run).
-- `make -j4 model-records` was not run, as explained above.
 - The model's trim DAC is exactly binary, so DNL is not drawn. trim_span's mismatch samples
   show 0.09-0.28 LSB of DNL at tt. With 0.28 LSB added to the half step at ff_hot, the held
   offset would reach about 1.0 mV, still below 1.5 mV, but no record shows it.
