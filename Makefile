@@ -238,7 +238,7 @@ $(POINTS)/points.txt: $(COSIM) $(LAYOUT) bench/th_sfdr.spice bench/gaybo_stim.sp
 	  } > $(POINTS)/th_sfdr_bin$$k.spice; \
 	  grep -q "gaybo_source amp=0.3 fin=$$fin$$" $(POINTS)/th_sfdr_bin$$k.spice; \
 	  printf '%s\n' '[[bench]]' "name = \"th_sfdr_bin$$k\"" "deck = \"$(POINTS)/th_sfdr_bin$$k.spice\"" \
-	    "post = \"tclsh meas/sfdr.tcl -bin $$k \$$SIGNOFF_DIR/th_sfdr && tclsh meas/pick.tcl \$$SIGNOFF_DIR/vgs.txt vgs_max_v\"" \
+	    "post = \"tclsh meas/sfdr.tcl -bin $$k \$$SIGNOFF_DIR/th_sfdr && tclsh meas/pick.tcl \$$SIGNOFF_DIR/vgs.txt vgs_max_v && tclsh meas/pick.tcl \$$SIGNOFF_DIR/vds.txt vds_max_v\"" \
 	    >> $(POINTS)/points.toml; \
 	done
 	signoff sim $(POINTS)/points.toml $(addprefix th_sfdr_bin,$(POINT_BINS)) --corner tt --out $(POINTS)/sim -j 2 \
@@ -303,7 +303,7 @@ space := $(empty) $(empty)
 comma := ,
 LEAF_TOML := [$(subst $(space),$(comma)$(space),$(patsubst %,"%",$(LEAF_CELLS)))]
 SW_POST := tclsh meas/sfdr.tcl $$SIGNOFF_DIR/switch_sfdr
-TH_POST := tclsh meas/sfdr.tcl $$SIGNOFF_DIR/th_sfdr && tclsh meas/pick.tcl $$SIGNOFF_DIR/vgs.txt vgs_max_v
+TH_POST := tclsh meas/sfdr.tcl $$SIGNOFF_DIR/th_sfdr && tclsh meas/pick.tcl $$SIGNOFF_DIR/vgs.txt vgs_max_v && tclsh meas/pick.tcl $$SIGNOFF_DIR/vds.txt vds_max_v
 MODEL_SWITCH_BENCH := '[[bench]]' 'name = "model_switch"' 'command = "bash bench/model.sh --switch-only"' \
   'cell = $(LEAF_TOML)'
 MODEL_SWITCH_DEPS := $(COSIM) bench/model.sh $(wildcard model/*.sv model/*.tcl model/*.spice) $(SFDR_MEAS)

@@ -4,7 +4,8 @@
 * 700 ns (S1 tracks in its ph2), cmp_en for the cycle at 800 ns, and cal falls with ph1's
 * rising edge at 1000 ns.
 * Loads: the gate capacitances of the switches each output drives, as capacitors (channel
-* W L Cox at 8.4 fF/um2 plus 0.27 fF/um overlap a side); the routes are in the block.
+* W L Cox at 8.4 fF/um2 plus 0.27 fF/um overlap a side, and on s1b the pair's two ~14 fF kick
+* MIMs); the routes are in the block.
 vdd vdd 0 {vdd}
 vph1 ph1 0 pulse(0 {vdd} 0 0.2n 0.2n 47.6n 100n)
 vph2 ph2 0 pulse(0 {vdd} 48.8n 0.2n 0.2n 49n 100n)
@@ -12,9 +13,9 @@ vcal cal 0 pwl(0 0 620n 0 620.2n {vdd} 1000n {vdd} 1000.2n 0)
 vrst ota_rst 0 pwl(0 0 700.3n 0 700.5n {vdd} 800.3n {vdd} 800.5n 0)
 ven cmp_en 0 pwl(0 0 800.3n 0 800.5n {vdd} 900.3n {vdd} 900.5n 0)
 xdut vdd 0 ph1 ph2 cal ota_rst cmp_en s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk gaybo_clkgen
-cl_s1 s1 0 25f
-cl_s1b s1b 0 30f
-cl_bh bhold 0 4f
+cl_s1 s1 0 8f
+cl_s1b s1b 0 47f
+cl_bh bhold 0 18f
 cl_p1e p1e 0 22f
 cl_p2 p2 0 110f
 cl_p2b p2b 0 420f

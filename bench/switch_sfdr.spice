@@ -30,7 +30,7 @@ x2 vdd wellp welln gaybo_switch_well
 xcsp bp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcsn bn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-.save v(bp) v(bn) v(ph1) v(ph2) v(vdd)
+.save v(bp) v(bn) v(ph1) v(ph2) v(vdd) v(inp) v(inn) v(sp) v(sn)
 
 * tolerances: at ngspice's defaults the samples carry ~1e-3 relative error, and SFDR read 2.5 dB
 * (tt) to 12 dB (ss_cold) high; reltol 1e-5 agrees with 1e-6 within 0.1 dB at tt
@@ -47,6 +47,25 @@ if length(time) < 1000
 end
 * (the pair's gate-source and gate-drain voltages are judged in the whole circuit: th_sfdr and
 * th_ready print vgs_max_v over every device of the pair, from bench/vgs_devices.spice)
+
+* ---- pin kick at S1's turn-off, for information: the largest excursion of each pin from its
+* source within 4 ns after s1 falls (148.2 ns + k*100 ns), in mV
+let tk = time - 148.2e-9
+let inwin = (tk - 100e-9*floor(tk/100e-9)) lt 4e-9
+let kp = (v(inp) - v(sp)) * inwin
+let kn = (v(inn) - v(sn)) * inwin
+if abs(vecmin(kp)) gt vecmax(kp)
+  let kick_p_mv = 1e3 * vecmin(kp)
+else
+  let kick_p_mv = 1e3 * vecmax(kp)
+end
+if abs(vecmin(kn)) gt vecmax(kn)
+  let kick_n_mv = 1e3 * vecmin(kn)
+else
+  let kick_n_mv = 1e3 * vecmax(kn)
+end
+echo "kick_p_mv = $&kick_p_mv"
+echo "kick_n_mv = $&kick_n_mv"
 
 * ---- 64 held samples at 397 ns + k*100 ns (read in hold, 1 ns before ph2 ends)
 let vd = v(bp) - v(bn)

@@ -5,7 +5,8 @@ th_ready: ready after reset release with a full-scale input, power-up and bias s
 * Prints t_ready_us (ready's rise less the release at 0.3 us), valid_before_cal (1 if ready
 * is ever high while rst_n is low or cal is high, or rises less than one period after cal
 * falls), code (the trim code at the end), vgs_max_v through power-up and calibration (row
-* vgs_max_cal, with the device that sets it, through meas/pick.tcl) and first_err_mv (meas/
+* vgs_max_cal, with the device that sets it, through meas/pick.tcl), vds_max_v over the same
+* devices (row vds_max_cal) and first_err_mv (meas/
 * first_valid.tcl: the first 8 samples flagged valid against a sine fitted to the next 32).
 * The run ends at the 40th sample flagged valid when ready rises at 7.7 us.
 .include bench/gaybo_stim.spice
@@ -36,6 +37,15 @@ let n = $#vgs_dev
 while i <= n
   let x = vecmax(abs(v($vgs_hi[$&i]) - v($vgs_lo[$&i])))
   echo "$vgs_dev[$&i] $&x" >> vgs.txt
+  let i = i + 1
+end
+* vds: largest |drain-source| of each device over the same window
+echo "" > vds.txt
+let i = 1
+let n = $#vgs_dsdev
+while i <= n
+  let x = vecmax(abs(v($vgs_dshi[$&i]) - v($vgs_dslo[$&i])))
+  echo "$vgs_dsdev[$&i] $&x" >> vds.txt
   let i = i + 1
 end
 meas tran t_rdy when v(ready)=0.9 rise=1

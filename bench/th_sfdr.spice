@@ -4,9 +4,10 @@ th_sfdr: whole circuit, full-scale 4.84375 MHz at 10 MS/s, 64 held samples (rows
 * 1 ns before its hold ends; no record is written unless ready is high through all of them.
 * The sampling instant moves 0.94 ps per mV of vcmi, so samples taken while vcmi settles
 * after start-up are not valid ones.
-* Prints (through meas/sfdr.tcl and meas/pick.tcl) sfdr_db, hd2_db, hd3_db and vgs_max_v, the
+* Prints (through meas/sfdr.tcl and meas/pick.tcl) sfdr_db, hd2_db, hd3_db, vgs_max_v, the
 * largest gate-source or gate-drain voltage over S1 (main switch, body devices, bootstrap
-* devices), S2, S2x, S3 and S4, with the device that sets it.
+* devices), S2, S2x, S3 and S4, and vds_max_v, the largest drain-source voltage over the same
+* devices, each with the device that sets it.
 .include bench/gaybo_stim.spice
 .include spice/gaybo_th.spice
 .include bench/vgs_devices.spice
@@ -37,6 +38,15 @@ let n = $#vgs_dev
 while i <= n
   let x = vecmax(abs(v($vgs_hi[$&i]) - v($vgs_lo[$&i])))
   echo "$vgs_dev[$&i] $&x" >> vgs.txt
+  let i = i + 1
+end
+* vds: largest |drain-source| of each device over the same window
+echo "" > vds.txt
+let i = 1
+let n = $#vgs_dsdev
+while i <= n
+  let x = vecmax(abs(v($vgs_dshi[$&i]) - v($vgs_dslo[$&i])))
+  echo "$vgs_dsdev[$&i] $&x" >> vds.txt
   let i = i + 1
 end
 let vd = v(outp) - v(outn)

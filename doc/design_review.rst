@@ -2,8 +2,8 @@ GAYBO design review
 ===================
 
 The design was reviewed before any circuit was drawn, again on the first cut of the whole
-circuit, its netlists and waveforms, and again on the signed-off design's model and on the
-plan to repair it. Each failing case below was worked through or run, and each stays covered
+circuit, its netlists and waveforms, again on the signed-off design's model and on the
+plan to repair it, and once more on the switch pair's input-pin waveforms. Each failing case below was worked through or run, and each stays covered
 by a row, a bench or a test, except the last two, which concern leaves not drawn yet. Figures
 are in the README's results table, from the CI run named there.
 
@@ -162,6 +162,39 @@ are in the README's results table, from the CI run named there.
        circuit carries T's pedestal at S2's opening and the hold stage's curve.
      - row model_s1_pedestal (zeroing S1's pedestal moves the model's whole-circuit SFDR by at
        most 0.1 dB) at every corner, with model_switch_match and model_match
+   * - The bootstrap's bottom-plate pull-down (mcn, on s1b) turned on while m9, gated by the
+       boosted gp, still tied the plate to the input: the pin dipped 118-176 mV through its
+       200 ohm source while S1 conducted, and that dip set the pair's SFDR alone (79.3 dBc at
+       ff_hot, extracted).
+     - serious
+     - mcn moved to bhold, so it turns on >= 1 ns after m9 is off. The gate now falls onto the
+       bottom plate through mgf (kp lifted to the top plate by a kick capacitor on s1b and by
+       mkq), and the gate pull-down carries gate and floating capacitor to vss together.
+     - rows switch_sfdr_budget and switch_sfdr_budget_mismatch (>= 86 dBc, extracted pair,
+       every corner, 8 mismatch samples); switch_sfdr prints kick_p_mv and kick_n_mv
+   * - With that fault removed, the wells' step to vss in hold is the largest error that the
+       body tie adds: the pair with its body at vss read up to 5 dB better than the bulk-tied
+       pair at tt, ss_hot and ff_hot, and 10 dB worse only at ss_cold.
+     - serious for the technique
+     - Measured again on the repaired pair, and one hold tie whose step does not depend on the
+       input tried beside both variants (datasheet, What the body tie buys; doc/failures.md).
+     - ``make body-tie`` (schematic pair, tt and ss_hot, 4.84 and 24.84 MHz)
+   * - About 85 mV of kick stays on the pin after the repair.
+     - moderate
+     - It is the main switch's own channel and overlap charge as its gate falls: a copy whose
+       bottom plate was cut off from the pin at s1's edge kept -84 mV at tt, and only a slower
+       gate edge lowered it, at a cost of 8-22 dB on the pair. Kept, and stated in the
+       datasheet with the kick at S1's turn-on, which is charge sharing onto B.
+     - kick_p_mv and kick_n_mv printed by switch_sfdr at every corner
+   * - Drain-source voltage was not checked, and moving mcn to bhold left the top plate at
+       vdd + |Vtp| against a discharged gate: m8 saw 2.26-2.44 V for about 1 ns a period.
+       As built, m8 also reached 2.1-2.2 V for about 60 ps at turn-on.
+     - serious
+     - The turn-off above keeps every bootstrap device within the capacitor's own voltage; m9s
+       at 0.6 um and m8 at 3 um keep the gate ahead of the top plate at turn-on; a pfet holds
+       the gate pull-down's cascode node at vdd in track (m7 saw 2.07 V there).
+     - rows vds_max, vds_max_cal (every corner), vds_max_1v9_cold and vds_max_cal_1v9_cold
+       (tt and ff at 1.9 V, -40 C), each naming the device that sets it
    * - Drawn units move the trim span under its limit: the OTA written as its drawn units gave
        trim_span 20.08 mV at ss_cold and 19.85-20.47 mV on 3 of 8 mismatch samples, because
        the tail then matches its diode and gm1 rises.

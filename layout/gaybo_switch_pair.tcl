@@ -18,13 +18,14 @@ catch {cellname delete (UNNAMED)}
 # W (um) as in spice/gaybo_switch_pair.spice; every length is 0.15 um
 set L 0.15
 array set W {
-    m1 20   mt 2   mh 1   m9 2   m9s 2   mcn 4   mcp 2   m8 2   mk 1   mf 0.42   m6 3
-    m7 4    m10 4  mq2 0.5  mcl2 2  mq2dn 0.42  mq2dp 0.42
+    m1 20   mt 2   mh 1   m9 2   m9s 0.6   mcn 4   mcp 2   m8 3   mkq 0.42   mk 1   mf 0.42
+    mgf 4   m7 4    m10 4  mq2 0.5  mcl2 2  mq2dn 0.42  mq2dp 0.42
 }
 set NF1 4          ;# main switch fingers (5 um each)
 set CB 22          ;# boost cap side
 set CQ2 7          ;# doubler pump cap side
 set CD2 3          ;# doubler divider cap side
+set CK 2.5         ;# kick cap side
 set RNX 10         ;# driver resistor 0.35 x 100 um: 10 segments of 10.3 um, extracts as l = 100.01
 set RL 10.3
 
@@ -91,6 +92,7 @@ proc dev {name gen u y {orient 0} args} {
     load $def
     if {[string match *fet* $gen]} {
         set gt [expr {[string match *pfet* $gen] ? "pmos" : "nmos"}]
+        if {[string match *lvt* $gen]} { append gt lvt }
         set dc [expr {[string match *pfet* $gen] ? "pdiffc" : "ndiffc"}]
         lassign [bbox $gt] gx0 gy0 gx1 gy1
         lassign [bbox $dc] dx0 dy0 dx1 dy1
@@ -144,17 +146,18 @@ set yD1 [expr {$yPt + 1.55}]
 # doubler resistors beside the wells
 set yR0 1.4
 set yR1 [expr {$yR0 + $RL}]
-# lower channel: tracks A (vdd) B (vss) C (gp, ck2) D (cbb, q2d) E (cbt, dp, kp, in, q2dm)
+# lower channel: tracks A (vdd) B (vss) C (gp, ck2) D (kp, cbb, dp, q2d) E (cbt, kp, in, q2dm)
 set yA [expr {max($yD1, $yR1) + 0.8}]
 foreach t {B C D E} i {1 2 3 4} { set y$t [expr {$yA + 0.6*$i}] }
 # device row: channels' bottom edges on yB0
 set yB0 [expr {$yE + 1.0}]
 set wmax 0
 foreach n [array names W] { if {$n ne "m1" && $W($n) > $wmax} { set wmax $W($n) } }
-# upper channel, from the device row up: s1, vdd, s1b, vss, bhold, vdd, ck2, and a local track
-# (ck2b, kp, gp). A supply lies between any two clocks: a clock edge kicks no other clock.
+# upper channel, from the device row up: s1, vdd, s1b, vss, bhold, vdd, ck2 (kp beyond mcp), and
+# a local track (ck2b, gp). A supply lies between any two clocks: a clock edge kicks no other clock.
 set yU [expr {$yB0 + $wmax + 1.0}]
 foreach t {s1 vdd s1b vss bhold vdd2 ck2 loc} { set y$t $yU; set yU [expr {$yU + 0.6}] }
+set ykp $yck2
 # p-tap bar, capacitors, top ring
 set yT [expr {$yloc + 0.8}]
 set yC0 [expr {$yT + 0.8}]
@@ -162,13 +165,14 @@ set yC1 [expr {$yC0 + $CB + 0.4}]
 set yTop [expr {$yC1 + 0.8}]
 
 # ---------------------------------------------------------------- FLOORPLAN (u, um)
-# device row, from the axis out; the gp line climbs from the main switch's gate at uGP
+# device row, from the axis out; the gp line climbs from the main switch's gate at uGP; the
+# pull-down (m7, m10) lies beyond it, nearest the gate it pulls down
 array set U {
     mq2 1.0  mcl2 2.3  mq2dn 3.6  mq2dp 5.6
-    mcp 10.8  m8 12.8  m7 14.6  m10 15.9  m6 17.9  mk 19.85  mf 21.15  mcn 22.45
-    m9s 23.75  m9 25.05  mh 27.05
+    mcp 10.8  m8 12.8  mkq 14.85  mgf 16.9  mk 19.85  mf 21.15  mcn 22.45
+    m9s 23.75  m9 25.05  mh 27.05  m7 29.45  m10 30.75
 }
-set uKP 19.15                            ;# kp line, lower to upper channel
+set uKP 16.05                            ;# kp line, lower to upper channel
 set uGP 26.0                             ;# gp line, main switch to upper channel
 set uM1 [expr {$uGP + 1.45}]             ;# main switch
 set uMT [expr {$uM1 + 2.0}]              ;# body tie
@@ -182,12 +186,13 @@ set uR 4.6                               ;# doubler resistor's inner end, betwee
 set uCB [expr {10.8 + $CB/2.0 + 0.93}]   ;# boost cap
 set uCQ [expr {0.6 + $CQ2/2.0 + 0.93}]   ;# pump cap
 set uCD [expr {0.6 + $CD2/2.0 + 0.93}]   ;# divider cap
+set uCK [expr {$U(m8) + 1.5 + $CK/2.0 + 0.93}]   ;# kick cap, 1.2 um clear of kp's m3 at m8
 set UMAX [expr {max($uCB + $CB/2.0 + 0.93, $uIN + 0.2) + 0.8}]
 
 # ---------------------------------------------------------------- ONE SWITCH (S1+ or S1-)
 proc switch_half {s} {
-    global S W D U L NF1 CB fw yD0 yD1 yM1 yPb yPt yA yB yC yD yE yB0 ys1 yvdd ys1b ybhold yvdd2 yck2 yloc yC0 yC1
-    global uKP uGP uM1 uMT uPi uPo uDi uDo uBP uIN uCB UMAX
+    global S W D U L NF1 CB CK fw yD0 yD1 yM1 yPb yPt yA yB yC yD yE yB0 ys1 yvdd ys1b yvss ybhold yvdd2 yck2
+    global ykp yloc yC0 yC1 uKP uGP uM1 uMT uPi uPo uDi uDo uBP uIN uCB uCK UMAX
     # ---- WELL: DNW with its n-well ring (vdd), p-tap ring (the isolated well)
     box values [ux $uDi] $yD0 [ux $uDo] $yD1
     kit sky130::deep_nwell_draw
@@ -228,26 +233,31 @@ proc switch_half {s} {
     via via1 $uBP $yA
 
     # ---- DEVICE ROW: channels' bottom edges on yB0; gates up, sources and drains down
-    foreach n {mcp m8 m7 m10 m6 mk mf mcn m9s m9 mh} {
+    foreach n {mcp m8 mkq mgf mk mf mcn m9s m9 mh m7 m10} {
         set y [expr {$yB0 + $W($n)/2.0}]
-        if {$n in {m8 m6}} { pfet $n$s $U($n) $y } else { nfet $n$s $U($n) $y }
+        if {$n in {m8 mkq}} {
+            pfet $n$s $U($n) $y
+        } elseif {$n eq "m7"} {
+            dev $n$s sky130_fd_pr__nfet_01v8_lvt $U($n) $y 0 w $W($n) l $L nf 1 guard 0 topc 1 botc 0
+        } else {
+            nfet $n$s $U($n) $y
+        }
     }
     # top plate charger mcp: vdd | cbt, gate ck2
     sdown mcp$s 0 $yA;  sdown mcp$s 1 $yE;  gup mcp$s $yck2
     # top plate to gate m8 (pfet, well on cbt): cbt | gp, gate kp
-    sdown m8$s 0 $yE;   sdown m8$s 1 $yC;   gup m8$s $yloc
+    sdown m8$s 0 $yE;   sdown m8$s 1 $yC;   gup m8$s $ykp
     hw m1 [expr {$D(m8$s,y)}] [su m8$s 0] [expr {$U(m8) - 0.7}] 0.23
-    # cascoded pull-down m7, m10: gp | dp | vss, gates vdd and s1b
-    sdown m7$s 0 $yC;   sdown m7$s 1 $yE;   gup m7$s $yvdd
-    sdown m10$s 0 $yE;  sdown m10$s 1 $yB;  gup m10$s $ys1b
-    # kp to vdd m6 (pfet, well on vdd): vdd | kp, gate s1
-    sdown m6$s 0 $yA;   sdown m6$s 1 $yE;   gup m6$s $ys1
-    hw m1 [expr {$D(m6$s,y)}] [su m6$s 0] [expr {$U(m6) - 0.7}] 0.23
+    # kp to the top plate mkq (pfet, well on cbt): cbt | kp, gate gp
+    sdown mkq$s 0 $yE;  sdown mkq$s 1 $yD;  gup mkq$s $yloc
+    hw m1 [expr {$D(mkq$s,y)}] [su mkq$s 0] [expr {$U(mkq) - 0.7}] 0.23
+    # gate onto the bottom plate mgf: gp | cbb, gate kp
+    sdown mgf$s 0 $yC;  sdown mgf$s 1 $yD;  gup mgf$s $ykp
     # kick mk: kp | cbb, gate s1; follower mf: cbb | kp, gate gp
     sdown mk$s 0 $yE;   sdown mk$s 1 $yD;   gup mk$s $ys1
     sdown mf$s 0 $yD;   sdown mf$s 1 $yE;   gup mf$s $yloc
-    # bottom plate to vss mcn: vss | cbb, gate s1b
-    sdown mcn$s 0 $yB;  sdown mcn$s 1 $yD;  gup mcn$s $ys1b
+    # bottom plate to vss mcn: vss | cbb, gate bhold
+    sdown mcn$s 0 $yB;  sdown mcn$s 1 $yD;  gup mcn$s $ybhold
     # bottom plate to input m9s (gate s1), m9 (gate gp): cbb | in | cbb
     sdown m9s$s 0 $yD;  sdown m9s$s 1 $yE;  gup m9s$s $ys1
     sdown m9$s 0 $yE;   sdown m9$s 1 $yD;   gup m9$s $yloc
@@ -256,21 +266,36 @@ proc switch_half {s} {
     set u [su mh$s 1]
     vw m1 $u $yPt [dbot mh$s]
     via mcon $u $yPt
+    # cascoded pull-down m7 (lvt), m10: gp | dp | vss, gates vdd and s1b
+    sdown m7$s 0 $yC;   sdown m7$s 1 $yD;   gup m7$s $yvdd
+    sdown m10$s 0 $yD;  sdown m10$s 1 $yB;  gup m10$s $ys1b
 
     # ---- LOWER CHANNEL, local tracks
-    hw m2 $yE [expr {[su mcp$s 1] - 0.16}] [expr {[su m8$s 0] + 0.16}]      ;# cbt
-    hw m2 $yC [expr {[su m8$s 1] - 0.16}] [expr {$uGP + 0.16}]              ;# gp
-    hw m2 $yE [expr {[su m7$s 1] - 0.16}] [expr {[su m10$s 0] + 0.16}]      ;# dp
-    hw m2 $yE [expr {[su m6$s 1] - 0.16}] [expr {[su mf$s 1] + 0.16}]       ;# kp
-    hw m2 $yD [expr {[su mk$s 1] - 0.16}] [expr {[su m9$s 1] + 0.16}]       ;# cbb
+    hw m2 $yE [expr {[su mcp$s 1] - 0.16}] [expr {[su mkq$s 0] + 0.16}]     ;# cbt
+    hw m2 $yC [expr {[su m8$s 1] - 0.16}] [expr {[su m7$s 0] + 0.16}]      ;# gp
+    hw m2 $yD [expr {[su mkq$s 1] - 0.16}] [expr {$uKP + 0.16}]             ;# kp (cbt holds E at mkq)
+    hw m2 $yE [expr {$uKP - 0.16}] [expr {[su mf$s 1] + 0.16}]              ;# kp
+    hw m2 $yD [expr {[su mgf$s 1] - 0.16}] [expr {[su m9$s 1] + 0.16}]      ;# cbb
+    hw m2 $yD [expr {[su m7$s 1] - 0.16}] [expr {[su m10$s 0] + 0.16}]      ;# dp
     hw m2 $yE [expr {[su m9s$s 1] - 0.16}] [expr {$uIN + 0.2}]              ;# in
     # kp, lower to upper channel
-    vw m1 $uKP $yE $yloc 0.2
-    via via1 $uKP $yE
-    via via1 $uKP $yloc
+    vw m1 $uKP $yD $ykp 0.2
+    foreach y [list $yD $yE $ykp] { via via1 $uKP $y }
     # ---- UPPER CHANNEL, local tracks
-    hw m2 $yloc [expr {$U(m8) - 0.16}] [expr {$uKP + 0.16}]                  ;# kp
-    hw m2 $yloc [expr {$U(mf) - 0.16}] [expr {$uGP + 0.16}]                  ;# gp
+    hw m2 $ykp [expr {$U(m8) - 0.16}] [expr {$U(mgf) + 0.16}]               ;# kp
+    hw m2 $yloc [expr {$U(mkq) - 0.16}] [expr {$uGP + 0.16}]                ;# gp
+
+    # ---- KICK CAPACITOR over the upper channel: bottom plate (m3) on s1b, top plate (m4) on kp
+    set yck [expr {$yvss + 1.0}]
+    dev ck$s sky130_fd_pr__cap_mim_m3_1 $uCK $yck 0 w $CK l $CK
+    # bottom plate down to s1b below the capm; top plate from kp's track beside the cap
+    set u [expr {$uCK - 0.73}]
+    urect m3 [expr {$u - 0.2}] $ys1b [expr {$u + 0.2}] $yck
+    via via2 $u $ys1b
+    via via2 $U(m8) $ykp
+    via via3 $U(m8) $ykp
+    vw m3 $U(m8) [expr {$ykp - 0.32}] [expr {$ykp + 0.32}] 0.4      ;# m3's 0.24 um2 least area
+    hw m4 $ykp $U(m8) [expr {$uCK - 1.5}] 0.4
 
     # ---- BOOST CAPACITOR: bottom plate (m3) on cbb, top plate (m4) on cbt
     set yc [expr {($yC0 + $yC1)/2.0}]

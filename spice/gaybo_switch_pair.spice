@@ -1,5 +1,8 @@
 .subckt gaybo_switch_pair vdd vss inp inn bp bn s1 s1b bhold wellp welln
 * s1 high: track; bhold ties the wells to vss in hold and moves >= 1 ns after s1 falls
+* Turn-off stays inside the boost capacitor's own voltage: the gate falls onto the bottom plate
+* through mgf, which carries the plate down with it once m9 is off, and the plate reaches vss
+* through mcn only on bhold. No bootstrap device sees more than about vdd across it.
 
 * S1+ MAIN SWITCH
 * 20/0.15: ~40 ohm at Vov ~1 V (39 ohm tt, 37 ohm ss_cold); four 5 um fingers, B on the inner drains
@@ -15,28 +18,41 @@ xcbp cbtp cbbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * bottom plate to input in track: 2/0.15, settles cbbp in ~0.1 ns
 xm9p cbbp gp inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 * The bottom plate follows the input from s1's edge on, before the boosted gate opens m9p, so
-* it never dips below vss while the gate charge leaves the capacitor.
-xm9sp cbbp s1 inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
-* bottom plate to vss in hold: 4/0.15
-xmcnp cbbp s1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72
+* it never dips below vss while the gate charge leaves the capacitor. 0.6/0.15 lifts it no
+* faster than m8p lifts the gate: at 2/0.15 m8p saw 2.1 V at turn-on.
+xm9sp cbbp s1 inp vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.22 as=0.22 pd=1.92 ps=1.92
+* bottom plate to vss in hold: 4/0.15, on bhold so it never pulls the input through m9p
+xmcnp cbbp bhold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72
 * Top plate to vdd through an nfet on the doubled clock, so no gate sits on the top plate
 * against vss at turn-off; 2/0.15 refills ~0.2 pC in a few ns.
 xmcpp cbtp ck2 vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
-* top plate to gate in track: 2/0.15 charges ~60 fF by ~1.6 V in < 1 ns
-xm8p gp kp cbtp cbtp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
+* top plate to gate in track: 3/0.15 charges ~60 fF by ~1.6 V in < 0.5 ns
+xm8p gp kp cbtp cbtp sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=1.08 as=1.08 pd=6.72 ps=6.72
 
 * S1+ GATE OF m8p
 * kick to the bottom plate at turn-on: 1/0.15 opens m8p within ~0.2 ns
 xmkp kp s1 cbbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 * follower, keeps kp at cbbp when vin > vdd - Vth
 xmfp kp gp cbbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.15 as=0.15 pd=1.56 ps=1.56
-* kp to vdd in hold: 3/0.15 turns m8p off fast as s1 falls
-xm6p kp s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=1.08 as=1.08 pd=6.72 ps=6.72
+* kp to the top plate once gp starts to fall: m8p off, mgfp on, regenerative
+* 0.42/0.15, weaker than mkp, which must pull kp down against it at turn-on
+xmkqp kp gp cbtp cbtp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.15 as=0.15 pd=1.56 ps=1.56
+* s1b's rise kicks kp ~1 V up, so m8p lets go of the gate as the pull-down starts
+* 2.5 x 2.5 um: ~15 fF against ~15 fF on kp
+xckp kp s1b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* S1+ GATE ONTO THE BOTTOM PLATE
+* With kp at the top plate, the gate falls onto the bottom plate and carries it down to vss
+* with the pull-down; gp - cbbp stays near 0, so m9p opens first and m8p, mkqp see ~vdd.
+* 4/0.15 at vgs = vdd: the gate tracks the plate within ~50 mV at the pull-down's current
+xmgfp gp kp cbbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72
 
 * S1+ GATE PULL-DOWN
 * m7p at vdd keeps m10p's Vds below vdd while gp is boosted
 * 4/0.15 each: ~1 mA, gp below Vth in ~0.3 ns, an input-independent edge
-xm7p gp vdd dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.16 pd=8.72 ps=0.58
+* m7p lvt: it conducts once dp is a threshold under vdd, while gp still sits at vin + vdd, so
+* its drain-source peaks at vin + Vth; a standard device reached 2.07 V at tt.
+xm7p gp vdd dp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.44 as=1.16 pd=8.72 ps=0.58
 xm10p dp s1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.44 pd=0.58 ps=8.72
 
 * CLOCK DOUBLER
@@ -75,18 +91,22 @@ xmhn welln bhold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2
 * S1- BOOTSTRAP
 xcbn cbtn cbbn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xm9n cbbn gn inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
-xm9sn cbbn s1 inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
-xmcnn cbbn s1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72
+xm9sn cbbn s1 inn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.22 as=0.22 pd=1.92 ps=1.92
+xmcnn cbbn bhold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72
 xmcpn cbtn ck2 vdd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
-xm8n gn kn cbtn cbtn sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
+xm8n gn kn cbtn cbtn sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=1.08 as=1.08 pd=6.72 ps=6.72
 
 * S1- GATE OF m8n
 xmkn kn s1 cbbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.36 as=0.36 pd=2.72 ps=2.72
 xmfn kn gn cbbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.15 as=0.15 pd=1.56 ps=1.56
-xm6n kn s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=1.08 as=1.08 pd=6.72 ps=6.72
+xmkqn kn gn cbtn cbtn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.15 as=0.15 pd=1.56 ps=1.56
+xckn kn s1b sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+
+* S1- GATE ONTO THE BOTTOM PLATE
+xmgfn gn kn cbbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72
 
 * S1- GATE PULL-DOWN
-xm7n gn vdd dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.16 pd=8.72 ps=0.58
+xm7n gn vdd dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.44 as=1.16 pd=8.72 ps=0.58
 xm10n dn s1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.44 pd=0.58 ps=8.72
 
 .ends gaybo_switch_pair

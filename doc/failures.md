@@ -55,6 +55,55 @@ was made, and are named by bench). Newest blocks first within each section.
    ff_hot and tt, th_ready at tt.
 11. **A longer body pull-down (mh, L 0.5) to cut the gate undershoot made it worse** (1.947 V at
    ff_hot). Reverted. Run: the pair's power-up deck at ff_hot.
+12. **The bootstrap pulled the input down at S1's turn-off.** switch_sfdr 79.3-84.0 dBc on
+   the extracted pair, the pin 118-176 mV under its source within 4 ns of s1's fall at tt. Cause:
+   mcn, on s1b, pulled the boost capacitor's bottom plate to vss while m9, gated by the still
+   boosted gp, tied that plate to the input, so the current came through the 200 ohm source
+   while S1 still conducted. Moving mcn to bhold (>= 1 ns later) gave 92.0 / 117.8 / 97.3 /
+   93.4 dBc (tt / ss_cold / ss_hot / ff_hot, schematic) but left the top plate at vdd + |Vtp|
+   against a discharged gate: m8 saw 2.26-2.44 V drain-source for about 1 ns a period. Fix:
+   entries 13-17, then the turn-off of entry 17. Runs: switch_sfdr copies with the nodes
+   probed, tt and ff_hot.
+13. **A timed early-hold phase for mcn has no margin.** With mcn on a phase rising 0.1 ns after
+   s1 is low, m8 stayed at vdd and the pair read 91.9-112.6 dBc at the four corners; at
+   0.05 ns mcn overlapped m9 (pin kick back to -138 mV), at 0.15 ns m8 reached 2.07-2.33 V. A
+   window of about 50 ps between m9 opening and the gate reaching vss, which no clock edge
+   holds over the corners. Not used. Runs: switch_sfdr copies with an ideal extra phase.
+14. **Holding kp at vdd - |Vtp| sent the bottom plate below vss.** With kp pulled to a
+   reference about 0.5 V under vdd, m8 keeps draining the top plate down with the gate and
+   stops near vdd (m8 <= 1.91 V), but it keeps conducting below threshold until bhold, and the
+   floating bottom plate reached -0.04 to -0.14 V (ideal reference) or -0.3 to -0.65 V (a diode
+   reference, whose drop at microamps is 0.7 V; ss_cold stopped converging). Not used. Runs:
+   switch_sfdr copies at the four corners.
+15. **A transmission gate in place of the bottom plate's tie did not cut the pin kick.** A copy
+   whose bottom plate was cut off from the pin at s1's edge (lvt transmission gate, no m9) still
+   kicked the pin -84 mV at tt, and lost the pair to 78.2 dBc at ff_hot (the tie's resistance
+   follows the input). So the kick left after entry 12 is the main switch's own channel and
+   overlap charge at turn-off, which every sampler has; a slower gate edge lowers it (-24 mV at a
+   quarter of the pull-down) but costs the pair 8-22 dB. Runs: switch_sfdr copies at tt and
+   ff_hot.
+16. **Stopping the gate one |Vtp| above vss starved the pull-down.** A diode-connected pfet at the
+   foot of the gate pull-down kept m8 at vdd, but the cascode m7, its source lifted by the diode,
+   let the gate fall in about 1 ns, and the pair read 45-81 dBc. A gp-low detector driving mcn
+   (nfet sense with its gate at vdd, NOR with s1) fired 0.1 ns after the gate reached vss.
+   Neither used. Runs: switch_sfdr copies at the four corners.
+17. **The turn-off that stands: the gate falls onto the bottom plate.** s1b's rise kicks kp up
+   through a 2.5 x 2.5 um MIM, m8 lets go, the pull-down starts the gate down, and mkq (gate gp)
+   pulls kp to the top plate, which turns mgf on between the gate and the bottom plate. The
+   pull-down then carries gate and floating capacitor to vss together, m9 opens as soon as gp
+   meets the plate, and mcn on bhold only holds the plate. Every bootstrap device stays within
+   the capacitor's own voltage: m8 and mkq <= 1.93 V at 1.9 V, -40 C on sf and fs. Without the
+   kick capacitor the regeneration does not start while m8 holds the gate (ss_cold failed, the
+   plate at -0.65 V); with mkq at 1 um it fought mkp at turn-on and ss_cold failed. Runs:
+   switch_sfdr copies at the four corners and at six crossings.
+18. **m8 overstressed at turn-on.** 2.11-2.19 V for about 60 ps as s1 rose. Cause: m9s lifts the
+   bottom plate, and the top plate with it, before m8 has charged the gate. Fix: m9s 0.6/0.15
+   (from 2/0.15) and m8 3/0.15 (from 2/0.15): <= 1.96 V at sf, 1.9 V, -40 C. A delayed m9s
+   instead let the floating plate dip to -0.28 V while the gate charged. Runs: switch_sfdr copies
+   at tt, ff_hot and the 1.9 V, -40 C crossings.
+19. **The gate pull-down's cascode saw 2.07 V in track.** Found by the new drain-source figure in
+   th_sfdr at tt. Cause: dp floated at vdd - Vth while gp sat at vin + vdd. Fix: a 0.42/0.15
+   pfet on s1b holds dp at vdd in track. Run: th_sfdr at tt, schematic pair.
 
 ## OTA, CMFB, trim DAC
 1. **vbp sat at 1.8 V.** Cause: the pin ibp and the net vbp were separate nets. Fix: joined
