@@ -170,8 +170,10 @@ are in the README's results table, from the CI run named there.
      - mcn moved to bhold, so it turns on >= 1 ns after m9 is off. The gate now falls onto the
        bottom plate through mgf (kp lifted to the top plate by a kick capacitor on s1b and by
        mkq), and the gate pull-down carries gate and floating capacitor to vss together.
-     - rows switch_sfdr_budget and switch_sfdr_budget_mismatch (>= 86 dBc, extracted pair,
-       every corner, 8 mismatch samples); switch_sfdr prints kick_p_mv and kick_n_mv
+     - rows mcn_after_m9 (switch_order: mcn's gate at 0.3 V at least 0.5 ns after m9 opens,
+       clock generator's phases, every corner), switch_sfdr_budget and
+       switch_sfdr_budget_mismatch (>= 86 dBc, extracted pair, every corner, 8 mismatch
+       samples); switch_sfdr prints kick_p_mv and kick_n_mv
    * - With that fault removed, the wells' step to vss in hold is the largest error that the
        body tie adds: the pair with its body at vss read up to 5 dB better than the bulk-tied
        pair at tt, ss_hot and ff_hot, and 10 dB worse only at ss_cold.
@@ -191,8 +193,9 @@ are in the README's results table, from the CI run named there.
        As built, m8 also reached 2.1-2.2 V for about 60 ps at turn-on.
      - serious
      - The turn-off above keeps every bootstrap device within the capacitor's own voltage; m9s
-       at 0.6 um and m8 at 3 um keep the gate ahead of the top plate at turn-on; a pfet holds
-       the gate pull-down's cascode node at vdd in track (m7 saw 2.07 V there).
+       at 0.6 um and m8 at 3 um keep the gate ahead of the top plate at turn-on, at the cost of
+       a dip of the bottom plate to about -0.17 V for 50 ps there; the gate pull-down's cascode
+       m7 is an lvt device, because as a standard one it saw 2.07 V (vin + Vth).
      - rows vds_max, vds_max_cal (every corner), vds_max_1v9_cold and vds_max_cal_1v9_cold
        (tt and ff at 1.9 V, -40 C), each naming the device that sets it
    * - Drawn units move the trim span under its limit: the OTA written as its drawn units gave

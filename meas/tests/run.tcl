@@ -376,6 +376,82 @@ case cal_stats {
     if {$rc == 0} { error "garbled table read: $out" }
 }
 
+# TURN-OFF ORDER
+# A record as bench/switch_order.spice writes it, 4 periods at 50 ps steps: s1 falls at 48 ns of
+# each period, bhold reaches 1.8 V 1.5 ns later. Side p: gate to vss 0.2 ns after s1 falls, so m9
+# opens there (margin 1.3 ns). Side n: the gate waits lateside ns in period lateperiod, else
+# 0.2 ns. cbbn dips to -0.05 V and cbtn - gn reaches 1.9 V once, both in period 3.
+proc order_record {file {lateside n} {late 0.6} {lateperiod 3} {drop ""}} {
+    set text ""
+    for {set i 0} {$i < 8000} {incr i} {
+        set t [expr {$i * 50e-12}]
+        set k [expr {$i / 2000}]
+        set ph [expr {($i % 2000) * 0.05}]
+        set trk [expr {$ph < 48.0}]
+        set s1 [expr {$trk ? 1.8 : 0.0}]
+        set bh [expr {($ph >= 49.5 && $ph < 99.5) ? 1.8 : 0.0}]
+        set row [list $s1 $bh]
+        foreach side {p n} {
+            set d 0.2
+            if {$side eq $lateside && $k == $lateperiod} { set d $late }
+            set on [expr {$ph < 48.0 + $d}]
+            set g [expr {$on ? 2.4 : 0.0}]
+            set b [expr {$on ? 0.6 : 0.0}]
+            set ct [expr {$trk ? 2.4 : 1.8}]
+            if {$side eq "n" && $k == 3 && $i % 2000 == 1200} { set b -0.05; set ct 1.9 }
+            lappend row $g $b 0.6 $ct
+        }
+        if {$drop ne "" && $i == 5000} { set row [lreplace $row $drop $drop nan] }
+        set line {}
+        foreach v $row { append line "$t $v " }
+        append text "[string trim $line]\n"
+    }
+    write $file $text
+}
+case order {
+    foreach {side} {n p} {
+        order_record order.rec $side
+        lassign [measure order.tcl order.rec] rc out
+        if {$rc} { error "order.tcl failed on a clean record: $out" }
+        foreach {name want tol} {mcn_after_m9_ns 0.9 0.06 m9_off_ns 0.6 0.06 plate_min_v -0.05 0.001 m8_vds_max_v 1.9 0.001} {
+            set v [figure $out $name]
+            if {$v eq "" || abs($v - $want) > $tol} { error "late side $side: $name = '$v', expected $want" }
+        }
+    }
+    # the late gate in the other order of periods reads the same smallest margin
+    order_record order.rec n 0.6 2
+    lassign [measure order.tcl order.rec] rc out
+    if {$rc || abs([figure $out mcn_after_m9_ns] - 0.9) > 0.06} { error "late gate in period 2: $out" }
+    # mcn before m9 opens: a negative margin, printed, not refused
+    order_record order.rec p 2.0
+    lassign [measure order.tcl order.rec] rc out
+    if {$rc || abs([figure $out mcn_after_m9_ns] + 0.5) > 0.06} { error "mcn first: $out" }
+}
+case order_garbled {
+    file delete order.rec
+    lassign [measure order.tcl order.rec] rc out
+    if {$rc == 0} { error "missing record read: $out" }
+    order_record order.rec n 0.6 3 4
+    lassign [measure order.tcl order.rec] rc out
+    if {$rc == 0} { error "nan in record read: $out" }
+    # m9 never opens before s1 rises again
+    order_record order.rec n 60.0
+    lassign [measure order.tcl order.rec] rc out
+    if {$rc == 0} { error "a tie that never opens read: $out" }
+    # too short: two falls of s1 only
+    set lines [split [string trimright [slurp order.rec] \n] \n]
+    write order.rec [join [lrange $lines 0 3999] \n]\n
+    lassign [measure order.tcl order.rec] rc out
+    if {$rc == 0} { error "a record with two falls read: $out" }
+    # nine columns a row
+    order_record order.rec
+    set lines [split [string trimright [slurp order.rec] \n] \n]
+    set l [regexp -all -inline {\S+} [lindex $lines 10]]
+    write order.rec [join [lreplace $lines 10 10 [join [lrange $l 0 end-2]]] \n]\n
+    lassign [measure order.tcl order.rec] rc out
+    if {$rc == 0} { error "a short row read: $out" }
+}
+
 set known {}
 set mf [file join $here misses]
 if {[file exists $mf]} {

@@ -92,18 +92,27 @@ was made, and are named by bench). Newest blocks first within each section.
    pulls kp to the top plate, which turns mgf on between the gate and the bottom plate. The
    pull-down then carries gate and floating capacitor to vss together, m9 opens as soon as gp
    meets the plate, and mcn on bhold only holds the plate. Every bootstrap device stays within
-   the capacitor's own voltage: m8 and mkq <= 1.93 V at 1.9 V, -40 C on sf and fs. Without the
+   the capacitor's own voltage: at turn-off m8 and mkq stay within 0.03 V of vdd (1.93 V at sf,
+   1.9 V, -40 C). Without the
    kick capacitor the regeneration does not start while m8 holds the gate (ss_cold failed, the
    plate at -0.65 V); with mkq at 1 um it fought mkp at turn-on and ss_cold failed. Runs:
    switch_sfdr copies at the four corners and at six crossings.
 18. **m8 overstressed at turn-on.** 2.11-2.19 V for about 60 ps as s1 rose. Cause: m9s lifts the
    bottom plate, and the top plate with it, before m8 has charged the gate. Fix: m9s 0.6/0.15
-   (from 2/0.15) and m8 3/0.15 (from 2/0.15): <= 1.96 V at sf, 1.9 V, -40 C. A delayed m9s
-   instead let the floating plate dip to -0.28 V while the gate charged. Runs: switch_sfdr copies
-   at tt, ff_hot and the 1.9 V, -40 C crossings.
-19. **The gate pull-down's cascode saw 2.07 V in track.** Found by the new drain-source figure in
-   th_sfdr at tt. Cause: dp floated at vdd - Vth while gp sat at vin + vdd. Fix: a 0.42/0.15
-   pfet on s1b holds dp at vdd in track. Run: th_sfdr at tt, schematic pair.
+   (from 2/0.15) and m8 3/0.15 (from 2/0.15): <= 1.97 V at sf, 1.9 V, -40 C. The price is a
+   dip of the bottom plate while m8 takes the gate's charge from the capacitor: -0.17 V at tt
+   (-0.14 V at sf, 1.9 V, -40 C) for about 50 ps on the clock generator's phases. Tried and
+   dropped: m9s 1-1.5 um with mk 2 um (dip -0.05 to -0.1 V, but m8 1.96-1.99 V at sf, 1.9 V,
+   -40 C); m9s on a delayed s1 (dip -0.28 V); a pulse holding the plate at vss for the first
+   0.3 ns of track (dip -0.05 V, m8 1.94 V, but the pair fell to 87-88 dBc at ff_hot). Runs:
+   switch_sfdr copies at the four corners and at the 1.9 V, -40 C crossings; switch_order
+   copies at tt and sf, 1.9 V, -40 C.
+19. **The gate pull-down's cascode saw 2.07 V.** Found by the new drain-source figure in th_sfdr
+   at tt. Cause: m7 conducts only once dp is a threshold under vdd, so its drain-source reaches
+   vin + Vth while gp still sits at vin + vdd. Fix: m7 as nfet_01v8_lvt (1.94 V at tt, 1.92 V
+   at ff_hot). A pfet holding dp at vdd in track moved the peak to turn-off (2.00 V at ff_hot)
+   and lifted dp 0.09 V over vdd; dropped. Runs: th_sfdr and th_ready at tt, ff_hot and 1.9 V,
+   -40 C on copies of the schematic pair.
 
 ## OTA, CMFB, trim DAC
 1. **vbp sat at 1.8 V.** Cause: the pin ibp and the net vbp were separate nets. Fix: joined
