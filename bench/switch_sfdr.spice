@@ -48,24 +48,37 @@ end
 * (the pair's gate-source and gate-drain voltages are judged in the whole circuit: th_sfdr and
 * th_ready print vgs_max_v over every device of the pair, from bench/vgs_devices.spice)
 
-* ---- pin kick at S1's turn-off, for information: the largest excursion of each pin from its
-* source within 4 ns after s1 falls (148.2 ns + k*100 ns), in mV
+* ---- pin kicks, for information: the largest excursion of each pin from its source within
+* 4 ns after s1 falls (148.2 ns + k*100 ns, turn-off) and after s1 rises (199.8 ns + k*100 ns,
+* turn-on, when B still holds the last sample), in mV
 let tk = time - 148.2e-9
-let inwin = (tk - 100e-9*floor(tk/100e-9)) lt 4e-9
-let kp = (v(inp) - v(sp)) * inwin
-let kn = (v(inn) - v(sn)) * inwin
+let offwin = (tk - 100e-9*floor(tk/100e-9)) lt 4e-9
+let tk = time - 199.8e-9
+let onwin = (tk - 100e-9*floor(tk/100e-9)) lt 4e-9
+let kp = (v(inp) - v(sp)) * offwin
+let kn = (v(inn) - v(sn)) * offwin
+let kpo = (v(inp) - v(sp)) * onwin
+let kno = (v(inn) - v(sn)) * onwin
+let kick_p_mv = 1e3 * vecmax(kp)
 if abs(vecmin(kp)) gt vecmax(kp)
   let kick_p_mv = 1e3 * vecmin(kp)
-else
-  let kick_p_mv = 1e3 * vecmax(kp)
-end
-if abs(vecmin(kn)) gt vecmax(kn)
-  let kick_n_mv = 1e3 * vecmin(kn)
-else
-  let kick_n_mv = 1e3 * vecmax(kn)
 end
 echo "kick_p_mv = $&kick_p_mv"
+let kick_n_mv = 1e3 * vecmax(kn)
+if abs(vecmin(kn)) gt vecmax(kn)
+  let kick_n_mv = 1e3 * vecmin(kn)
+end
 echo "kick_n_mv = $&kick_n_mv"
+let kick_on_p_mv = 1e3 * vecmax(kpo)
+if abs(vecmin(kpo)) gt vecmax(kpo)
+  let kick_on_p_mv = 1e3 * vecmin(kpo)
+end
+echo "kick_on_p_mv = $&kick_on_p_mv"
+let kick_on_n_mv = 1e3 * vecmax(kno)
+if abs(vecmin(kno)) gt vecmax(kno)
+  let kick_on_n_mv = 1e3 * vecmin(kno)
+end
+echo "kick_on_n_mv = $&kick_on_n_mv"
 
 * ---- 64 held samples at 397 ns + k*100 ns (read in hold, 1 ns before ph2 ends)
 let vd = v(bp) - v(bn)

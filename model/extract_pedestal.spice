@@ -37,7 +37,9 @@ xcsn bn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * the load alone, for its value at the corner
 xcref lref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* reltol 1e-6: at ss_cold the pedestal's cubic is under a microvolt, and at 1e-5 its HD3 read
+* 6 dB low
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control
 save v(bp) v(bn) v(inp) v(inn) v(lp) v(ln) v(lref) v(x1.gp) v(x1.gn)
 op

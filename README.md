@@ -10,9 +10,12 @@ reset release a SystemVerilog successive-approximation FSM trims the OTA's offse
 whole-circuit transient through ngspice's d_cosim with Verilator.
 
 Each switch's body is tied to its source while it tracks, so its threshold does not follow the
-input. Against the same switch with its body at vss, the tie gains about 2 dB on the pair alone
-(80.6 against 78.6 dBc at tt, schematic pair) and nothing measurable in the whole circuit at
-4.84 MHz, where the hold stage sets the SFDR (`make body-tie`, doc/datasheet.md).
+input. Against the same switch with its body at vss, the tie buys 3.3 dB (tt) and 7.9 dB
+(ss_hot) on the pair alone at 24.84 MHz, where the input moves fast, and costs it 1.1 and
+2.9 dB at the specified 4.84 MHz; the whole circuit reads the same within 0.5 dB at 4.84 MHz,
+where the hold stage sets it, and gains 1.2 to 1.4 dB at 24.84 MHz (`make body-tie`, schematic
+pair, doc/datasheet.md). The bootstrap's turn-off keeps every device within the boost
+capacitor's own voltage and never pulls the input through the capacitor.
 
 ```
  vinp -200R- S1+ --- B+ --+--||-- T+ --+-- S2+ (p1e) -- vcmi ~0.5 V

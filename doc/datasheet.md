@@ -33,14 +33,52 @@ never forward-biased. In ph2, S3 connects the bottom plates to the outputs, and 
 sampled differential voltage there, with its offset trimmed out. The converter reads the held
 value late in ph2.
 
-S1 is bootstrapped: a 1 pF MIM capacitor, charged to about vdd in hold, is placed between the
-switch's source and gate in track, so its gate-source voltage stays constant over the input
-range. Its body is tied to its source through a small switch in the same isolated p-well, so
-the threshold does not follow the input. Measured, that tie gains about 2 dB on the pair alone
-and nothing measurable in the whole circuit at 4.84 MHz (see "What the body tie buys"). The
-pair alone is limited by the charge that its bootstrap's turn-off leaves on B (79.3-83.7 dBc
-onto 2 pF). In the product S2 opens first, so that charge does not reach the held output as a
-differential error, and the hold stage sets the SFDR.
+S1 is bootstrapped: a 1 pF MIM capacitor, charged to vdd in hold, sits between the switch's
+source and gate in track, so its gate-source voltage stays constant over the input range. Its
+body is tied to its source through a small switch in the same isolated p-well, so the
+threshold does not follow the input. What that tie buys is measured in "What the body tie
+buys". The pair alone reads @PAIR_RANGE@ dBc onto 2 pF (extracted). In the product S2 opens
+first, so S1's turn-off charge does not reach the held output as a differential error, and the
+hold stage sets the SFDR.
+
+### How S1 opens and closes
+
+At turn-off every device of the bootstrap stays within the boost capacitor's own voltage, and
+the capacitor's bottom plate is never pulled while it is tied to the input:
+
+1. s1 falls and m9s opens. s1b rises, kicks kp up by about 1 V through a 2.5 x 2.5 um MIM, so
+   m8 lets go of the gate, and starts the cascoded gate pull-down (m7, m10).
+2. As gp falls, mkq pulls kp to the top plate. m8 is then off, and mgf joins the gate to the
+   bottom plate.
+3. m9 opens as the gate meets the plate, 0.25-0.44 ns after s1's fall. S1 has opened by then.
+4. The pull-down carries the gate and the floating capacitor down to vss together. The
+   capacitor keeps its charge, so the top plate ends at about vdd.
+5. bhold rises at least 0.87 ns after m9 has opened, so mcn only holds a plate that is already
+   at vss, and mh takes the well to vss.
+
+At turn-on bhold falls first. As s1 rises, mk pulls kp to the plate and s1b's fall kicks it down,
+so m8 charges the gate from the capacitor while m9s lifts the plate toward the input, and m9
+then ties the plate to the input. The gate takes its charge while the plate is only lightly
+held, so the plate dips to between -0.05 and -0.17 V for about 50 ps. A stronger m9s removes the
+dip but lifts the top plate ahead of the gate, which put up to 2.19 V across m8 (doc/failures.md,
+switch pair, entry 18).
+
+The bench switch_order runs the pair on gaybo_clkgen's phases with a full-scale input and reads
+18 turn-offs. m9 counts as open once its gate is within 0.3 V of both the plate and the input,
+and mcn as on once bhold reaches 0.3 V. The corners are from @CIRUN@, the crossings from
+`signoff sim bench/crossings.toml switch_order` on commit @XCOMMIT@, all on the extracted pair:
+
+| corner | m9 open after s1 falls, latest | mcn on after m9 open, least (row mcn_after_m9, >= 0.5 ns) | bottom plate, lowest | top plate to gate (m8), largest |
+|---|---|---|---|---|
+@ORDER_ROWS@
+
+The pins kick as S1 switches (switch_sfdr prints each, for information). Within 4 ns after s1
+falls the pin moves by @KICK_OFF@ mV. That is the main switch's own channel and overlap charge
+as its gate falls, which every sampler puts on its source: a copy whose bottom plate was cut
+off from the pin at s1's edge kept -84 mV at tt, and only a slower gate edge lowers it, at a
+cost of 8 to 22 dB on the pair alone. When S1 closes, B still holds the last sample and shares
+its charge with the pin, which moves by up to @KICK_ON@ mV within 4 ns and has settled long
+before the sampling instant. Any sampler without a reset phase does the same.
 
 ## Calibration
 
@@ -211,55 +249,52 @@ its common-mode part is carried in the hold curve (see Model).
 
 ### Load capacitance
 
-The pair's SFDR alone against its load comes from transistor runs (`make switch-load`, on
-commit 2827fad): switch_sfdr on the extracted pair with a MIM a side drawn as the product's,
-its side scaled by the square root of the load (two of the product's plates for 4 pF). The
-model's switch alone is printed beside each, with the extracted pedestal scaled by B's
-capacitance.
+The pair's SFDR alone against its load comes from transistor runs (`make switch-load`, on the
+pair of commit @PAIRCOMMIT@): switch_sfdr on the extracted pair with a MIM a side drawn as the
+product's, its side scaled by the square root of the load (two of the product's plates for
+4 pF). The model's switch alone is printed beside each, with the extracted pedestal scaled by
+B's capacitance.
 
 | load a side | tt: pair / model | ss_hot: pair / model | ff_hot: pair / model |
 |---|---|---|---|
-| 0.2 pF | 63.61 / 59.60 dBc | 66.45 / 62.21 dBc | 63.28 / 58.90 dBc |
-| 0.5 pF | 69.08 / 67.42 dBc | 71.81 / 70.02 dBc | 68.60 / 66.79 dBc |
-| 1 pF | 74.24 / 73.40 dBc | 76.87 / 75.99 dBc | 73.76 / 72.79 dBc |
-| 2 pF | 79.73 / 79.40 dBc | 82.41 / 81.99 dBc | 79.34 / 78.80 dBc |
-| 4 pF | 85.48 / 85.41 dBc | 88.25 / 88.01 dBc | 85.20 / 84.81 dBc |
+| 0.2 pF | 99.78 / 75.41 dBc | 88.47 / 79.23 dBc | 88.25 / 77.21 dBc |
+| 0.5 pF | 96.35 / 83.15 dBc | 92.47 / 86.99 dBc | 94.01 / 84.93 dBc |
+| 1 pF | 93.05 / 89.09 dBc | 95.22 / 92.95 dBc | 93.58 / 90.86 dBc |
+| 2 pF | 95.21 / 95.08 dBc | 99.12 / 98.94 dBc | 96.03 / 96.84 dBc |
+| 4 pF | 99.76 / 101.08 dBc | 103.83 / 104.92 dBc | 100.20 / 102.79 dBc |
 
-- 1 pF is the smallest of these loads that meets 72 dBc at every corner (73.76 dBc at ff_hot).
-  0.5 pF misses at all three.
+- Every load from 0.2 to 4 pF meets 72 dBc at these corners (88.25 dBc at ff_hot, 0.2 pF), and
+  every one from 1 pF up meets the pair's 86 dBc budget.
+- The error no longer scales as 1/C. Below 1 pF the pair does better than the model, by 9 to
+  24 dB at 0.2 pF, because the charge that reaches B is no longer fixed by the bootstrap. The
+  model's 1/C scaling of the 2 pF pedestal holds within 2.6 dB from 2 pF up, and reads 2 to
+  4 dB low at 1 pF. Below 1 pF it is not to be used.
 - 2 pF a side is used, because kT/C sets it: 2kT/Cs is 70 uV at 85 C of the 180 uV budget.
-- The model's 1/C scaling agrees within 1 dB from 1 pF up. It reads 1.7-1.8 dB low at 0.5 pF
-  and about 4 dB low at 0.2 pF, where the charge that reaches B is no longer fixed by the
-  bootstrap alone.
-- Eq. (23) of the Volterra paper gives 0.25-0.47 fF over the corners (extracted Cgd, Cch and
+- Eq. (23) of the Volterra paper gives 0.30-0.52 fF over the corners (extracted Cgd, Cch and
   beta). That is the load at which the first-order sampling errors of eq. (20) cancel, a
   condition on the gain, not a bound on distortion.
 
 ### What the body tie buys
 
-The body tie was measured, not assumed (`make body-tie`, on commit 2827fad). The same
-decks ran with only the main switches' body moved to vss, a conventional bootstrapped switch,
-beside the product. Both versions are the schematic pair, because the variant has no layout.
-The input was at 4.84375 MHz and at 24.84375 MHz, undersampled onto the same bin 31.
+The body tie was measured, not assumed (`make body-tie`, on the pair of commit @PAIRCOMMIT@).
+The same decks ran with only the main switches' body moved to vss, a conventional bootstrapped
+switch, beside the product. Both versions are the schematic pair, because the variant has no
+layout. The input was at 4.84375 MHz and at 24.84375 MHz, undersampled onto the same bin 31.
 
 | figure | input | tt: bulk-tied / body at vss | ss_hot: bulk-tied / body at vss |
 |---|---|---|---|
-| pair alone, switch_sfdr | 4.84 MHz | 80.59 / 78.62 dBc | 83.52 / 81.75 dBc |
-| pair alone, switch_sfdr | 24.84 MHz | 79.96 / 78.75 dBc | 83.66 / 81.55 dBc |
-| model's switch alone | 4.84 MHz | 80.06 / 78.24 dBc | 83.36 / 81.30 dBc |
-| model's switch alone | 24.84 MHz | 80.11 / 78.30 dBc | 83.44 / 81.30 dBc |
-| whole circuit, th_sfdr | 4.84 MHz | 103.69 / 104.03 dBc | 85.11 / 85.28 dBc |
-| whole circuit, th_sfdr | 24.84 MHz | 85.38 / 83.89 dBc | 80.69 / 79.36 dBc |
+| pair alone, switch_sfdr | 4.84 MHz | 96.68 / 97.80 dBc | 99.38 / 102.25 dBc |
+| pair alone, switch_sfdr | 24.84 MHz | 95.82 / 92.53 dBc | 98.27 / 90.37 dBc |
+| model's switch alone | 4.84 MHz | @BT_M1@ | @BT_M2@ |
+| model's switch alone | 24.84 MHz | @BT_M3@ | @BT_M4@ |
+| whole circuit, th_sfdr | 4.84 MHz | 105.01 / 105.48 dBc | 85.21 / 85.37 dBc |
+| whole circuit, th_sfdr | 24.84 MHz | 85.65 / 84.26 dBc | 80.88 / 79.66 dBc |
 
-At this design point the body tie buys 1.2 to 2.1 dB on the switch alone. The model's switch
-path, extracted from each version's own block runs with their body-effect terms, predicts 1.8
-to 2.1 dB. In the whole circuit the tie buys nothing measurable at the specified 4.84 MHz (the
-variant reads 0.2-0.3 dB better) and 1.3-1.5 dB at 24.84 MHz. At 4.84 MHz the switch alone is
-set by its turn-off charge and the whole circuit by the hold stage, so the body-effect terms
-are not what limits either figure. At 24.84 MHz the whole circuit loses 18 dB at tt to an error
-that grows with the input's slope, which the model's static curves do not carry; we did not
-run down its mechanism.
-
+With the bootstrap's turn-off repaired, the tie pays where the input moves fast. At 24.84 MHz
+it buys 3.3 dB on the pair alone at tt and 7.9 dB at ss_hot, and 1.2 to 1.4 dB on the whole
+circuit. At the specified 4.84 MHz it costs the pair alone 1.1 dB at tt and 2.9 dB at ss_hot,
+and the whole circuit reads the same within 0.5 dB, because the hold stage sets it there.
+@BT_PATH@
 ### Faults
 
 A slip in the OTA is caught and moves the model's figure as well. The planted fault
