@@ -65,6 +65,11 @@ ng() {  # deck log
   if grep -qE '^(Error|ERROR)|[^a-z]error:' "$2"; then grep -iE 'error' "$2" | head >&2; exit 1; fi
 }
 deck bench/th_sfdr.spice
+# The model is held within 3 dB of this run at up to 104 dBc, where th_sfdr's reltol 1e-4 reads
+# 0.5 dB high (ss_cold), so this copy runs at 1e-5; the row's own runs stay at 1e-4.
+sed -i 's/^\.options reltol=1e-4 vntol=1e-7 abstol=1e-13$/.options reltol=1e-5 vntol=1e-8 abstol=1e-14/' th_sfdr.spice
+grep -q '^\.options reltol=1e-5 vntol=1e-8 abstol=1e-14$' th_sfdr.spice \
+  || { echo "model: th_sfdr.spice's tolerance line not found" >&2; exit 1; }
 ng th_sfdr.spice th_sfdr.log
 tclsh "$root/meas/sfdr.tcl" th_sfdr > th_sfdr_sfdr.log 2>&1 \
   || { cat th_sfdr_sfdr.log >&2; echo "model: no SFDR from the whole circuit" >&2; exit 1; }

@@ -23,9 +23,10 @@ x1 vdd vss vinp vinn outp outn ph1 ph2 ibias rst_n test ready t5 t4 t3 t2 t1 t0 
 * the specification's load: 2 pF on each output
 clp outp 0 2p
 cln outn 0 2p
-* reltol 1e-5: the model bench compares this figure with the model's within 3 dB at 104 dBc,
-* and at ss_cold reltol 1e-4 read 0.5 dB high (104.38 against 103.86 dBc); about as fast here
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* reltol 1e-4: SFDR within 0.3 dB of reltol 1e-5 at tt (104.9 against 105.2 dBc) and within
+* 0.02 dB at ss_hot (85.2 dBc); 0.5 dB high at ss_cold (104.38 against 103.86 dBc), where the
+* model bench runs its own copy at 1e-5
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
 .tran 100n 9.097u 2.797u 0.5n
 .control
 set specwindow=none

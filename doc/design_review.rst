@@ -176,11 +176,15 @@ are in the README's results table, from the CI run named there.
        samples); switch_sfdr prints kick_p_mv and kick_n_mv
    * - With that fault removed, the wells' step to vss in hold is the largest error that the
        body tie adds: the pair with its body at vss read up to 5 dB better than the bulk-tied
-       pair at tt, ss_hot and ff_hot, and 10 dB worse only at ss_cold.
+       pair at tt, ss_hot and ff_hot, and 10 dB worse only at ss_cold (pair with mcn on bhold).
      - serious for the technique
-     - Measured again on the repaired pair, and one hold tie whose step does not depend on the
-       input tried beside both variants (datasheet, What the body tie buys; doc/failures.md).
-     - ``make body-tie`` (schematic pair, tt and ss_hot, 4.84 and 24.84 MHz)
+     - Measured again on the repaired pair: the step reaches B through the main switch's drain
+       area and gate-edge sidewall and costs it 1.65 dB at tt. A hold tie that pushes each well
+       down by a fixed charge instead gained 2.7 dB at the worst corner on the schematic pair
+       and beat the body at vss at every corner; it is recorded, not yet adopted, because the
+       drawn pair and the rows at 1.9 V, -40 C have not been run with it.
+     - ``make body-tie`` (schematic pair, tt and ss_hot, 4.84 and 24.84 MHz); the path and the
+       hold tie's runs in doc/failures.md (switch pair, entry 20)
    * - About 85 mV of kick stays on the pin after the repair.
      - moderate
      - It is the main switch's own channel and overlap charge as its gate falls: a copy whose

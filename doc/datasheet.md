@@ -213,15 +213,16 @@ The switch's Volterra kernels matter little in either path. These are printed by
 
 - Track-mode HD3 at 4.84 MHz is -136 dBc, and HD2 is -104 dBc a side, which the pair cancels.
 - With the sampling errors of eqs. (20)-(22), the switch alone onto 2 pF gives -108 dBc.
-- The extracted S1 pedestal alone gives -79.5 dBc onto 2 pF, within 0.3 dB of switch_sfdr.
+- The extracted S1 pedestal alone gives @PED_TT@ dBc onto 2 pF at tt.
 
 ### What sets the pair's SFDR alone
 
-The pair alone is limited by the charge it leaves on B as it opens. That error is static:
-switch_sfdr at bins 3 and 31 agree within 0.2 dB, and the pedestal taken at DC levels gives
-HD3 within 0.3 dB of switch_sfdr at tt. We told the mechanisms apart with short runs at tt on
-commit c0609c9's netlists, copies of model/extract_pedestal.spice on the extracted pair unless
-named:
+The pair as first signed off was limited by a break-before-make fault in its bootstrap. As s1
+fell, s1b turned mcn on and pulled the boost capacitor's bottom plate to vss while m9, gated by
+the still boosted gp, tied that plate to the input. The current drawn through the 200 ohm
+source dipped the pin by 118 to 176 mV at tt while S1 still conducted, and set the pair at 79.3
+to 84.0 dBc. These runs on commit c0609c9's netlists, copies of model/extract_pedestal.spice on
+the extracted pair unless named, told that mechanism apart:
 
 | run | HD3 of the pedestal, dBc |
 |---|---|
@@ -229,23 +230,16 @@ named:
 | source resistance 1 ohm instead of 200 ohm | -105.1 |
 | both wells held at their inputs (10 mS) until bhold rises | -79.1 |
 | B read before bhold rises | -79.6 |
-| schematic pair as built | -80.1 |
-| schematic pair, the boost capacitor's bottom-plate pull-down mcn at 0.42 um instead of 4 um | -91.4 |
-| schematic pair, m9s at 0.42 um instead of 2 um | -80.5 |
+| schematic pair, mcn at 0.42 um instead of 4 um | -91.4 |
 | the main device alone with an ideal bootstrapped gate (vin + 1.666 V) falling linearly to vss in 0.1, 0.3, 1 or 3 ns, body to source | -138 to -112 |
 
-As s1 falls, s1b turns mcn on and pulls the boost capacitor's bottom plate to vss while m9,
-whose gate is the boosted gp, still ties that plate to the input. The current drawn through the
-200 ohm source dips the input by 103 mV at a 0.6 V level and 161 mV at 1.2 V while S1 still
-conducts, and part of that dip is held on B. The charge is set by the bootstrap's drive, not
-by the load, so the error scales as 1/C. The gate's input-dependent instant would give an error
-that grows with the input's slope, and the error is static. The split of the channel charge
-gives -112 dBc or less on the ideal device. The gate-source voltage does follow the input
-through the gate node's junctions (1.6745 to 1.6574 V in track over the range, a cubic part of
-3 mV/V3), but with 12.8 fF of channel charge that moves the pedestal's cubic by less than
-1/400 of what is measured. Turning mcn on after S1 is off would improve the pair alone. The
-product does not need it: the pedestal's differential part never reaches the held output, and
-its common-mode part is carried in the hold curve (see Model).
+With the turn-off described under "How S1 opens and closes", the pair alone reads @PAIR_RANGE@
+dBc. The error is still static: the pedestal taken at DC levels, which the model uses, gives
+HD3 within @PED_AGREE@ of switch_sfdr at tt, ss_hot and ff_hot. It no longer scales as 1/C
+(see Load capacitance), because nothing draws a fixed charge through the pin any more. What is
+left is the main switch's own opening with a real gate edge, and the wells' step to vss in hold
+(see What the body tie buys). The kernels of the Volterra paper, with the sampling errors of
+eqs. (20)-(22), put the ideal switch at about -108 dBc onto 2 pF at tt.
 
 ### Load capacitance
 
@@ -294,7 +288,28 @@ With the bootstrap's turn-off repaired, the tie pays where the input moves fast.
 it buys 3.3 dB on the pair alone at tt and 7.9 dB at ss_hot, and 1.2 to 1.4 dB on the whole
 circuit. At the specified 4.84 MHz it costs the pair alone 1.1 dB at tt and 2.9 dB at ss_hot,
 and the whole circuit reads the same within 0.5 dB, because the hold stage sets it there.
-@BT_PATH@
+The wells' step to vss in hold is what the tie costs at 4.84 MHz. After S1 opens, each well
+sits where the falling gate left it, 0.37 to 0.83 V over the input range at tt, until bhold
+ties it to vss. That step reaches B through the main switch's drain area and its gate-edge
+sidewall in about equal parts. On the schematic pair at tt, with copies of switch_sfdr and of
+model/extract_pedestal.spice (13 DC levels):
+
+| run | B's step at 0.6 / 0.9 / 1.2 V | HD3 of the step alone | whole pedestal at the read, as SFDR |
+|---|---|---|---|
+| as built | -1.24 / -1.90 / -2.44 mV | -112.1 dBc | 95.75 dBc |
+| the wells' pull-down 5 ns later | unchanged | -112.1 dBc | 95.71 dBc |
+| drain area and perimeter at zero (ad = pd = 0) | -0.63 / -0.95 / -1.21 mV | -115.0 dBc | 96.12 dBc |
+| gate-edge sidewall at zero (cjswgd = 0 on the main switch) | -0.55 / -0.87 / -1.15 mV | -122.2 dBc | 96.78 dBc |
+| both | 0.00 mV | -154.5 dBc | 97.43 dBc |
+
+The sine read before bhold rises gives 98.33 dBc against 96.68 at the read, so the step costs
+1.65 dB. We tried a hold tie whose step does not depend on the input: each well pushed down by
+a fixed ~0.5 V through a 3 x 3 um MIM from an inverted bhold, instead of being pulled to vss.
+On the schematic pair it read 99.36 / 121.64 / 104.14 / 100.52 dBc (tt / ss_cold / ss_hot /
+ff_hot) against 96.68 / 110.17 / 99.38 / 98.14 for the product and 97.80 / 108.04 / 102.25 /
+99.72 for the body at vss, with every well junction reverse-biased in hold by at least 0.33 V
+and th_sfdr unmoved. It is not in the product yet: the drawn pair, th_ready and the rows at
+1.9 V, -40 C have not been run with it (doc/failures.md, switch pair, entry 20).
 ### Faults
 
 A slip in the OTA is caught and moves the model's figure as well. The planted fault
@@ -366,18 +381,19 @@ Each block was sized to the budget below. Figures are from its block bench at tt
 
 | block | budget | measured | run |
 |---|---|---|---|
-| switch pair | SFDR >= 78 dBc, Ron <= 50 ohm, gate voltage <= 1.95 V | 79.7 dBc (79.3 at ff_hot), 39 ohm, 1.922 V at ff_hot | switch_sfdr (extracted), CI run; the pair's Ron deck |
+| switch pair | SFDR alone >= 86 dBc, Ron <= 50 ohm, gate voltage <= 1.95 V, drain-source <= 1.98 V | @BB_PAIR@ | switch_sfdr (extracted), th_sfdr and th_ready, CI run; the pair's Ron deck |
 | OTA | A0 >= 70 dB, >= 60 dB at +/-0.6 V; GBW >= 60 MHz; PM >= 60 deg; <= 0.5 mA | 72.2 dB, 67.9 dB; 68.6 MHz; 72 deg; 0.41 mA | ota_ac |
 | OTA noise in hold | <= 140 uV | 132 uV (85 C, in the whole circuit) | th_noise |
 | CMFB | CM within 20 mV of vocm 2 us after power-up | 0.25 mV | ota_cmfb_tran |
 | trim DAC | span +/-21-26 mV, DNL <= 0.25 LSB, <= 40 uA | 24.6 mV, 0.010 LSB | trim_span |
 | comparator | resolves 5 mV in < 5 ns, no idle current | 0.37 ns, 5 nA idle (leakage) | cmp_decide |
 | bias | up within 2 us, <= 100 uA | 0.78 us, 45 uA (reference included) | bias_startup |
-| clock generator | S1 0.3-0.5 ns after p1e, bhold >= 1 ns after s1, <= 50 uA | 0.37 ns (0.28 at ff_hot, 0.50 at ss_hot), 1.61 ns, 21.5 uA | clkgen_edges at tt, ff_hot, ss_hot |
+| clock generator | S1 0.3-0.5 ns after p1e, bhold >= 1 ns after s1, <= 50 uA | 0.34 ns (0.26 at ff_hot, 0.46 at ss_hot), 1.74 ns (1.31 at ff_hot), 21.8 uA | clkgen_edges at tt, ff_hot, ss_hot, with the pair's new loads on s1, s1b and bhold |
 | hold-stage switches at ss_cold | S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm | 276, 580, 836 ohm | hold_ron at ss_cold |
 
-The clock generator misses the lower end of its gap budget at ff_hot by 17 ps. The order
-still holds there, because S1 itself opens later than s1's edge.
+The clock generator misses the lower end of its gap budget at ff_hot by 40 ps, because s1 now
+drives less gate (m9s and m6 went). The order still holds there, because S1 itself opens only
+as the bootstrap brings its gate onto the bottom plate, 0.25 to 0.44 ns after s1's edge.
 
 The OTA's closed-loop thermal noise is kT/(beta CL) times the excess 1 + (noise conductance of
 sinks, top sources and cascodes) / (that of the input pair), and the pair's gm cancels. So the
@@ -391,13 +407,17 @@ gm/(2 pi 2.5 pF), about 69 MHz at tt.
 
 The four corners of the specification leave out some crossings of its ranges. Each block's
 shortest bench was run once at six of them with `signoff sim bench/crossings.toml BENCH
---corner C`, on the extracted pair where a bench holds it
-and on the schematic otherwise.
+--corner C`, on the extracted pair where a bench holds it and on the schematic otherwise. The
+pair's benches, the clock generator's and the whole circuit's ran on commit 7b1d777, whose
+circuits are the product's (th_sfdr then ran at reltol 1e-4). The other blocks ran on commit
+0343d51 and have not changed since.
 
 | bench (block) | figure | ss 1.7 V -40 C, RC low | ff 1.7 V 85 C | ff 1.9 V -40 C | sf 1.9 V -40 C | fs 1.9 V -40 C | ff 1.9 V 85 C, RC high |
 |---|---|---|---|---|---|---|---|
-| switch_sfdr (pair, extracted) | SFDR, dBc (>= 72) | 82.00 | 81.02 | 79.33 | 78.21 | 78.54 | 81.00 |
-| th_step (whole circuit) | error 40 ns into hold, mV (<= 1) | 0.0175 | 0.0654 | 0.0061 | 0.0158 | 0.0008 | 0.0232 |
+| switch_sfdr (pair, extracted) | SFDR, dBc (>= 72; budget 86) | 108.82 | 99.42 | 98.53 | 94.64 | 94.33 | 96.47 |
+| switch_order (pair, extracted) | mcn after m9 opens, ns (>= 0.5) | 1.09 | 0.87 | 1.03 | 0.94 | 1.24 | 1.43 |
+| switch_order (pair, extracted) | bottom plate lowest, V; top plate to gate, V | -0.045; 1.906 | -0.147; 1.725 | -0.131; 1.927 | -0.097; 1.963 | -0.135; 1.938 | -0.107; 1.919 |
+| th_step (whole circuit, 0343d51) | error 40 ns into hold, mV (<= 1) | 0.0175 | 0.0654 | 0.0061 | 0.0158 | 0.0008 | 0.0232 |
 | ota_ac (OTA) | phase margin, deg (>= 60) | 72.1 | 73.8 | 69.6 | 69.4 | 70.9 | 71.3 |
 | ota_ac (OTA) | gain at +/-0.6 V, dB (budget 60) | 70.0 | 59.4 | 70.0 | 70.6 | 71.3 | 65.8 |
 | ota_ac (OTA) | GBW, MHz (budget 60) | 82.6 | 61.1 | 75.1 | 82.0 | 74.0 | 59.5 |
@@ -405,19 +425,20 @@ and on the schematic otherwise.
 | trim_span (trim DAC) | span, mV (>= 20) | 21.06 | 27.71 | 22.04 | 20.87 | 22.50 | 27.60 |
 | cmp_decide (comparator) | decision, ns; polarity | 0.51; ok | 0.34; ok | 0.28; ok | 0.32; ok | 0.37; ok | 0.30; ok |
 | bias_startup (bias) | start-up, us (budget 2) | 0.58 | 0.64 | 0.79 | 0.76 | 0.76 | 1.04 |
-| clkgen_edges (clock generator) | s1 after p1e, ns; bhold after s1, ns | 0.31; 1.66 | 0.31; 1.31 | 0.31; 1.41 | 0.32; 1.40 | 0.36; 1.64 | 0.43; 1.87 |
-| th_ready, th_sfdr (gate voltage) | vgs_max, V (<= 1.98) | | | 1.925, 1.923 | 1.934, 1.934 | 1.927, 1.925 | |
-| th_sfdr, th_ready (whole circuit) | SFDR, dBc (>= 62); first valid, mV (<= 1) | | | | 97.63; 0.045 | 106.88; 0.060 | |
+| clkgen_edges (clock generator) | s1 after p1e, ns; bhold after s1, ns | 0.29; 1.85 | 0.28; 1.43 | 0.29; 1.53 | 0.30; 1.55 | 0.33; 1.75 | 0.40; 1.98 |
+| th_sfdr, th_ready (gate voltage) | vgs_max, V (<= 1.98) | | | @FF19_VGS@ | 1.964, 1.973 | 1.940, 1.946 | |
+| th_sfdr, th_ready (drain-source) | vds_max, V (<= 1.98) | | | @FF19_VDS@ | 1.964, 1.973 | 1.960, 1.960 | |
+| th_sfdr, th_ready (whole circuit) | SFDR, dBc (>= 62); first valid, mV (<= 1) | | | | 98.93; 0.036 | 108.41; 0.045 | |
 
-Every row that these benches judge holds at these crossings. The longer whole-circuit benches
-th_sfdr and th_ready ran at sf and fs, 1.9 V, -40 C only, and th_offset at none of them. Two block budgets are missed, and
-no row follows them: the OTA's gain at full output swing at ff, 1.7 V, 85 C (59.4 dB against a
-60 dB budget) and its GBW at ff, 1.9 V, 85 C with high passives (59.5 MHz against 60 MHz).
-th_step's settling error stays below 0.07 mV at both. The trim span is tightest at sf, 1.9 V,
--40 C: over eight mismatch samples it reads 20.61-21.06 mV (`--samples 8`). The gate-voltage
-figures at 1.9 V, -40 C are th_ready's and th_sfdr's on the extracted pair, the ff ones from
-the CI run, where the point is kept as the rows vgs_max_cal_1v9_cold and vgs_max_1v9_cold at tt
-and ff. ss at 1.9 V, -40 C gave 1.932 V in th_ready on the schematic pair before it was drawn.
+Every row that these benches judge holds at these crossings. The tightest is the gate-source
+and drain-source voltage at sf, 1.9 V, -40 C: 1.973 V in th_ready, set by mkq and m8 as S1
+closes, 7 mV under the limit. The ff figures at 1.9 V, -40 C are from the CI run, where the
+point is kept as the rows vgs_max_1v9_cold, vgs_max_cal_1v9_cold, vds_max_1v9_cold and
+vds_max_cal_1v9_cold at tt and ff. th_offset ran at none of the crossings. Two block budgets
+are missed, and no row follows them: the OTA's gain at full output swing at ff, 1.7 V, 85 C
+(59.4 dB against a 60 dB budget) and its GBW at ff, 1.9 V, 85 C with high passives (59.5 MHz
+against 60 MHz). The trim span is tightest at sf, 1.9 V, -40 C: over eight mismatch samples it
+read 20.61-21.06 mV (`--samples 8`, commit 0343d51).
 
 ## Mismatch
 

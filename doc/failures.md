@@ -113,6 +113,20 @@ was made, and are named by bench). Newest blocks first within each section.
    at ff_hot). A pfet holding dp at vdd in track moved the peak to turn-off (2.00 V at ff_hot)
    and lifted dp 0.09 V over vdd; dropped. Runs: th_sfdr and th_ready at tt, ff_hot and 1.9 V,
    -40 C on copies of the schematic pair.
+20. **The wells' step to vss in hold reached B through the main switch's own junction**,
+   costing 1.65 dB of switch_sfdr at tt on the repaired pair (98.33 dBc read before bhold
+   rises, 96.68 after). Cause: each well falls from 0.37-0.83 V (where the falling gate left it)
+   to vss across the main switch's drain area and its gate-edge sidewall (W x cjswgd), in about
+   equal parts: B's step at 0.9 V fell from -1.90 to -0.95 mV with ad = pd = 0 and to zero with
+   cjswgd also zero. Moving the pull-down 5 ns later changed nothing. Tried: each well pushed
+   down by a fixed ~0.5 V through a 3 x 3 um MIM from an inverted bhold, in place of the pull-down
+   to vss: 99.36 / 121.64 / 104.14 / 100.52 dBc against 96.68 / 110.17 / 99.38 / 98.14
+   (tt / ss_cold / ss_hot / ff_hot), better than the body at vss at every corner (97.80 /
+   108.04 / 102.25 / 99.72), every well junction reverse-biased in hold by >= 0.33 V, th_sfdr
+   unmoved, its inverter's nfet at 1.974 V drain-source at ff_hot with a 1/2 inverter and
+   1.939 V with 2/4. Not adopted yet: it was run on the schematic pair only, and the drawn pair,
+   th_ready and the 1.9 V, -40 C rows have not been run with it. Runs: copies of switch_sfdr,
+   model/extract_pedestal.spice and th_sfdr, schematic pair.
 
 ## OTA, CMFB, trim DAC
 1. **vbp sat at 1.8 V.** Cause: the pin ibp and the net vbp were separate nets. Fix: joined
@@ -314,6 +328,21 @@ was made, and are named by bench). Newest blocks first within each section.
    inp, while extract.tcl placed the N side's points at 0.9 V less inp, so at ss_cold and
    ss_hot the N side's g(v) was labelled 0.1 V off (G1N -3.70e-4 against -3.48e-4 S/V on its own
    level at ss_hot). Fix: the N side's level is vdd - inp - 0.9. Run: the bench model at ss_hot.
+6. **The model missed at ss_cold once the bootstrap was repaired.** CI's run of the repaired
+   pair read model_match 3.14 dB and model_switch_match 3.61 dB at ss_cold (limits 3 dB), where
+   the whole circuit reads 104.4 dBc and the pair alone 109.5 dBc. Tried, in this order:
+   - Each level of the pedestal and hold-curve decks taken right after a track at its mirror,
+     as a 31/64 fs input presents each sample. The pedestal's cubic changed sign at ss_cold on
+     the schematic pair, but the model moved further off (3.36 and 5.45 dB). Reverted.
+   - The extraction decks at reltol 1e-6 instead of 1e-5. The pedestal's HD3 at ss_cold moved
+     from -113.1 to -107.0 dBc, within 2.5 dB of the pair; at 1e-5 its sub-microvolt cubic was
+     set by the solver. The hold curve did not move (E3 and E5 within 0.01 %), and the
+     in-place whole-circuit deck stopped on a time step at 1e-6. Kept for the pedestal deck.
+   - th_sfdr at reltol 1e-5 instead of 1e-4: 103.86 against 104.38 dBc at ss_cold, which puts
+     the model 2.62 dB from the whole circuit. With the rows' ten runs at 1e-5, CI took 38.4 min
+     and 234.7 CPU-minutes (th_sfdr's runs 1.4 to 2.5 times longer), so the rows, which need
+     62 dBc, stay at 1e-4 and the bench model runs its own copy of th_sfdr at 1e-5.
+   Runs: the bench model at each corner and th_sfdr at ss_cold, on copies of the decks.
 
 ## FSM flow (flow/)
 1. **Magic's DRC found 26 licon.8a errors in the first routed GDS,** all inside 13
