@@ -1,8 +1,5 @@
 .subckt gaybo_switch_pair vdd vss inp inn bp bn s1 s1b bhold wellp welln
 * s1 high: track; bhold ties the wells to vss in hold and moves >= 1 ns after s1 falls
-* Turn-off stays inside the boost capacitor's own voltage: the gate falls onto the bottom plate
-* through mgf, which carries the plate down with it once m9 is off, and the plate reaches vss
-* through mcn only on bhold. No bootstrap device sees more than about vdd across it.
 
 * S1+ MAIN SWITCH
 * 20/0.15: ~40 ohm at Vov ~1 V (39 ohm tt, 37 ohm ss_cold); four 5 um fingers, B on the inner drains
@@ -18,8 +15,8 @@ xcbp cbtp cbbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * bottom plate to input in track: 2/0.15, settles cbbp in ~0.1 ns
 xm9p cbbp gp inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.72 as=0.72 pd=4.72 ps=4.72
 * The bottom plate follows the input from s1's edge on, before the boosted gate opens m9p, so
-* it never dips below vss while the gate charge leaves the capacitor. 0.6/0.15 lifts it no
-* faster than m8p lifts the gate: at 2/0.15 m8p saw 2.1 V at turn-on.
+* it dips only 0.1-0.2 V below vss while the gate's charge leaves the capacitor. 0.6/0.15 lifts
+* it no faster than m8p lifts the gate: at 2/0.15 m8p saw 2.1 V at turn-on.
 xm9sp cbbp s1 inp vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.22 as=0.22 pd=1.92 ps=1.92
 * bottom plate to vss in hold: 4/0.15, on bhold so it never pulls the input through m9p
 xmcnp cbbp bhold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.44 as=1.44 pd=8.72 ps=8.72

@@ -28,8 +28,8 @@ The top cell is gaybo_th (spice/gaybo_th.spice).
 In ph1, S2 and S2x hold the top plates of the sampling capacitors at vcmi (~0.5 V) while S1
 tracks the input onto their bottom plates, and S4 shorts the outputs. The falling edge of p1e,
 two gates after ph1's, opens S2 and is the sampling instant (bottom-plate sampling). S1 opens
-0.3-0.5 ns later and its body goes to vss at least 1 ns after that, so the p-well junction is
-never forward-biased. In ph2, S3 connects the bottom plates to the outputs, and the OTA puts the
+0.6 to 0.9 ns later and its body goes to vss at least 0.8 ns after that, so the p-well junction
+is never forward-biased. In ph2, S3 connects the bottom plates to the outputs, and the OTA puts the
 sampled differential voltage there, with its offset trimmed out. The converter reads the held
 value late in ph2.
 
@@ -37,48 +37,58 @@ S1 is bootstrapped: a 1 pF MIM capacitor, charged to vdd in hold, sits between t
 source and gate in track, so its gate-source voltage stays constant over the input range. Its
 body is tied to its source through a small switch in the same isolated p-well, so the
 threshold does not follow the input. What that tie buys is measured in "What the body tie
-buys". The pair alone reads @PAIR_RANGE@ dBc onto 2 pF (extracted). In the product S2 opens
+buys". The pair alone reads 95.2 to 109.5 dBc onto 2 pF (extracted). In the product S2 opens
 first, so S1's turn-off charge does not reach the held output as a differential error, and the
 hold stage sets the SFDR.
 
 ### How S1 opens and closes
 
 At turn-off every device of the bootstrap stays within the boost capacitor's own voltage, and
-the capacitor's bottom plate is never pulled while it is tied to the input:
+mcn never pulls the capacitor's bottom plate while m9 ties it to the input:
 
 1. s1 falls and m9s opens. s1b rises, kicks kp up by about 1 V through a 2.5 x 2.5 um MIM, so
    m8 lets go of the gate, and starts the cascoded gate pull-down (m7, m10).
 2. As gp falls, mkq pulls kp to the top plate. m8 is then off, and mgf joins the gate to the
    bottom plate.
-3. m9 opens as the gate meets the plate, 0.25-0.44 ns after s1's fall. S1 has opened by then.
+3. m9 opens as the gate meets the plate, 0.30 to 0.47 ns after s1's fall. S1 has opened by then.
 4. The pull-down carries the gate and the floating capacitor down to vss together. The
    capacitor keeps its charge, so the top plate ends at about vdd.
-5. bhold rises at least 0.87 ns after m9 has opened, so mcn only holds a plate that is already
+5. bhold rises at least 0.77 ns after m9 has opened, so mcn only holds a plate that is already
    at vss, and mh takes the well to vss.
 
 At turn-on bhold falls first. As s1 rises, mk pulls kp to the plate and s1b's fall kicks it down,
 so m8 charges the gate from the capacitor while m9s lifts the plate toward the input, and m9
 then ties the plate to the input. The gate takes its charge while the plate is only lightly
-held, so the plate dips to between -0.05 and -0.17 V for about 50 ps. A stronger m9s removes the
+held, so the plate dips to between -0.05 and -0.20 V for about 50 ps. A stronger m9s removes the
 dip but lifts the top plate ahead of the gate, which put up to 2.19 V across m8 (doc/failures.md,
 switch pair, entry 18).
 
 The bench switch_order runs the pair on gaybo_clkgen's phases with a full-scale input and reads
-18 turn-offs. m9 counts as open once its gate is within 0.3 V of both the plate and the input,
-and mcn as on once bhold reaches 0.3 V. The corners are from @CIRUN@, the crossings from
-`signoff sim bench/crossings.toml switch_order` on commit @XCOMMIT@, all on the extracted pair:
+10 turn-offs. m9 counts as open once its gate is within 0.3 V of both the plate and the input,
+and mcn as on once bhold reaches 0.3 V. The corners are from the CI run of commit b08a8fd, the
+crossings from `signoff sim bench/crossings.toml switch_order` on commit 7b1d777, which read 18
+turn-offs, all on the extracted pair:
 
 | corner | m9 open after s1 falls, latest | mcn on after m9 open, least (row mcn_after_m9, >= 0.5 ns) | bottom plate, lowest | top plate to gate (m8), largest |
 |---|---|---|---|---|
-@ORDER_ROWS@
+| tt | 0.37 ns | 1.15 ns | -0.10 V | 1.84 V |
+| ss_cold | 0.47 ns | 1.76 ns | -0.06 V | 1.92 V |
+| ss_hot | 0.46 ns | 1.74 ns | -0.11 V | 1.76 V |
+| ff_hot | 0.34 ns | 0.77 ns | -0.20 V | 1.92 V |
+| ss 1.7 V -40 C, RC low | 0.44 ns | 1.09 ns | -0.05 V | 1.91 V |
+| ff 1.7 V 85 C | 0.37 ns | 0.87 ns | -0.15 V | 1.72 V |
+| ff 1.9 V -40 C | 0.30 ns | 1.03 ns | -0.13 V | 1.93 V |
+| sf 1.9 V -40 C | 0.35 ns | 0.94 ns | -0.10 V | 1.96 V |
+| fs 1.9 V -40 C | 0.31 ns | 1.24 ns | -0.13 V | 1.94 V |
+| ff 1.9 V 85 C, RC high | 0.35 ns | 1.43 ns | -0.11 V | 1.92 V |
 
 The pins kick as S1 switches (switch_sfdr prints each, for information). Within 4 ns after s1
-falls the pin moves by @KICK_OFF@ mV. That is the main switch's own channel and overlap charge
+falls the pin moves by -55 to -78 mV. That is the main switch's own channel and overlap charge
 as its gate falls, which every sampler puts on its source: a copy whose bottom plate was cut
 off from the pin at s1's edge kept -84 mV at tt, and only a slower gate edge lowers it, at a
 cost of 8 to 22 dB on the pair alone. When S1 closes, B still holds the last sample and shares
-its charge with the pin, which moves by up to @KICK_ON@ mV within 4 ns and has settled long
-before the sampling instant. Any sampler without a reset phase does the same.
+its charge with the pin, which moves by -283 to -311 mV within 4 ns and has settled long before
+the sampling instant. Any sampler without a reset phase does the same.
 
 ## Calibration
 
@@ -88,33 +98,40 @@ shorted through S2 and S2x. Each bit gets eight clock cycles: one with S4 closed
 trial integrates from zero, six of open-loop integration, and one in which the comparator
 fires. The search sets or clears one bit per trial and never counts, so the code cannot wrap.
 Ready rises after calibration, once the bootstrap and the sampling capacitors carry a real
-sample.
+sample. S1 keeps its clock through calibration (it tracks in ph2 of each trial's first cycle),
+so the boost capacitors are charged when the first flagged track comes: the first 8 valid
+samples of a full-scale sine lie within 0.09 mV of a sine fitted to the next 32 at every corner
+(row first_valid, th_ready).
 
 ## Key parameters
 
 Min, typical (tt) and max over the four corners of the specification, from the CI run of
-commit 0343d51 named in the README. "Extracted pair" means the switch pair as Magic's C-only
+commit b08a8fd named in the README. "Extracted pair" means the switch pair as Magic's C-only
 extraction with every other block as a schematic.
 
 | parameter | min | typ | max | limit | view, bench |
 |---|---|---|---|---|---|
-| SFDR, whole circuit, 4.84 MHz full scale | 84.8 dBc (ss_hot) | 102.6 dBc | 102.6 dBc | >= 62 dBc | extracted pair, th_sfdr |
-| SFDR, switch pair alone, 2 pF a side | 79.3 dBc (ff_hot) | 79.7 dBc | 83.7 dBc | >= 72 dBc | extracted, switch_sfdr |
-| settling error 40 ns into hold, full-scale step | 0.008 mV | 0.011 mV | 0.062 mV (ss_hot) | <= 1 mV | extracted pair, th_step |
-| held offset after trim, 16 mismatch samples a corner | 0.004 mV | | 0.655 mV (ff_hot) | <= 1.5 mV | extracted pair, th_offset |
-| held offset before trim, same samples | 0.016 mV | | 4.88 mV | printed | extracted pair, th_offset |
-| first 8 valid samples after calibration | 0.038 mV | 0.067 mV | 0.119 mV (ss_hot) | <= 1 mV (project) | extracted pair, th_ready |
+| SFDR, whole circuit, 4.84 MHz full scale | 84.96 dBc (ss_hot) | 103.86 dBc | 104.38 dBc | >= 62 dBc | extracted pair, th_sfdr |
+| SFDR, switch pair alone, 2 pF a side | 95.21 dBc (tt) | 95.21 dBc | 109.46 dBc | >= 72 dBc (86 dBc, project) | extracted, switch_sfdr |
+| SFDR, switch pair alone, 8 mismatch samples a corner | 94.27 dBc (tt) | | 112.0 dBc | >= 72 dBc (86 dBc, project) | extracted, switch_sfdr |
+| settling error 40 ns into hold, full-scale step | 0.008 mV | 0.008 mV | 0.058 mV (ss_hot) | <= 1 mV | extracted pair, th_step |
+| held offset after trim, 16 mismatch samples a corner | 0.006 mV | | 0.632 mV (ss_hot) | <= 1.5 mV | extracted pair, th_offset |
+| held offset before trim, same samples | 0.047 mV | | 4.70 mV | printed | extracted pair, th_offset |
+| first 8 valid samples after calibration | 0.030 mV | 0.051 mV | 0.090 mV (ss_hot) | <= 1 mV (project) | extracted pair, th_ready |
 | trim span, input-referred, smaller side | 21.06 mV (ss_cold) | 24.63 mV | 27.60 mV | >= 20 mV | schematic, trim_span |
 | ready after reset release | 7.40 us | 7.40 us | 7.40 us | <= 10 us | extracted pair, th_ready |
-| output noise in hold at 85 C (estimate from .noise) | 143.7 uV | 148.2 uV | 155.0 uV (ff_hot) | <= 180 uV | schematic, th_noise |
-| supply current at 10 MS/s | | 0.492 mA | | <= 1.1 mA | extracted pair, th_supply |
-| largest gate voltage, sampling path | 1.720 V | 1.822 V | 1.922 V (ff_hot) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
-| largest gate voltage at 1.9 V, -40 C | | 1.926 V | 1.934 V (sf) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
+| output noise in hold at 85 C (estimate from .noise) | 143.7 uV | 148.4 uV | 155.1 uV (ff_hot) | <= 180 uV | schematic, th_noise |
+| supply current at 10 MS/s | | 0.493 mA | | <= 1.1 mA | extracted pair, th_supply |
+| largest gate voltage, sampling path | 1.758 V | 1.844 V | 1.933 V (ff_hot) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
+| largest gate voltage at 1.9 V, -40 C | | 1.958 V | 1.973 V (sf, crossing) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
+| largest drain-source voltage, sampling path | 1.873 V | 1.874 V | 1.943 V (ss_cold) | <= 1.98 V (project) | extracted pair, th_sfdr and th_ready |
+| largest drain-source voltage at 1.9 V, -40 C | | 1.958 V | 1.973 V (sf, crossing) | <= 1.98 V (project) | extracted pair, th_sfdr and th_ready |
+| mcn on after m9 opens, least of 10 turn-offs | 0.77 ns (ff_hot) | 1.15 ns | 1.76 ns | >= 0.5 ns (project) | extracted pair, switch_order |
 | hold-loop phase margin | 69.1 deg (ss_cold) | 72.2 deg | 73.8 deg | >= 60 deg | schematic, ota_ac |
-| model SFDR against the whole circuit's, same stimulus | 0.21 dB (ff_hot) | 1.04 dB | 2.61 dB (ss_cold) | <= 3 dB | model against extracted pair, model |
-| model's switch alone against the pair alone, 2 pF a side | 0.33 dB | 0.33 dB | 0.67 dB (ss_cold) | <= 3 dB (project) | model against extracted pair, model |
-| hold curve's HD3, block run against in place | 0.02 dB | 0.02 dB | 0.30 dB (ss_cold) | <= 1.5 dB (project) | schematic and extracted pair, model |
-| model SFDR at tt | | 103.6 dBc | | >= 70 dBc (stretch) | model, model |
+| model SFDR against the whole circuit's, same stimulus | 0.12 dB | 0.12 dB | 2.62 dB (ss_cold) | <= 3 dB | model against extracted pair, model |
+| model's switch alone against the pair alone, 2 pF a side | 0.30 dB | 0.36 dB | 2.54 dB (ss_cold) | <= 3 dB (project) | model against extracted pair, model |
+| hold curve's HD3, block run against in place | 0.01 dB | 0.01 dB | 0.37 dB (ss_cold) | <= 1.5 dB (project) | schematic and extracted pair, model |
+| model SFDR at tt | | 104.7 dBc | | >= 70 dBc (stretch) | model, model |
 | FSM slack, 5% derate | 0.226 ns (fast) | | 0.831 ns (slow) | >= 0 ns | routed, fsm_flow |
 | switch pair area | | 3616 um2 | | | drawn, 70.9 x 50.2 um |
 
@@ -147,10 +164,10 @@ model/extract.tcl runs these block decks at each corner:
 
 | parameters | block run | tt |
 |---|---|---|
-| G0..G3 per side | extract_switch: the pair with ideal clocks, +/-50 uA forced into B in track at 13 input levels | 24.8 mS, -0.43 mS/V |
-| k, Cch, Cgd | extract_device: the main switch device alone, gon against gate voltage, gate capacitance on and off | 13.4 mA/V2, 12.8 fF, 5.0 fF |
-| S1 pedestal PS0..PS3 per side, B's capacitance | extract_pedestal: the pair alone through 200 ohm onto a 2 pF MIM a side, 13 DC levels from 0.6 to 1.2 V, B read 48 ns after S1 opens | -30.3 mV at 0.9 V, cubic -4.4 and -5.1 mV/V3 |
-| T pedestal PT0..PT3 per side | extract_top_pedestal: Cs, S2, S2x and S3 with the pair driving B on the clock generator's phases, an ideal amplifier closing each side in hold, the same levels | +2.9 mV, cubic 0.06 mV/V3 |
+| G0..G3 per side | extract_switch: the pair with ideal clocks, +/-50 uA forced into B in track at 13 input levels | 24.5 mS, -0.49 mS/V |
+| k, Cch, Cgd | extract_device: the main switch device alone, gon against gate voltage, gate capacitance on and off | 13.9 mA/V2, 12.8 fF, 5.0 fF |
+| S1 pedestal PS0..PS3 per side, B's capacitance | extract_pedestal: the pair alone through 200 ohm onto a 2 pF MIM a side, 13 DC levels from 0.6 to 1.2 V, B read 48 ns after S1 opens | -19.8 mV at 0.9 V, cubic -0.78 and -0.83 mV/V3 |
+| T pedestal PT0..PT3 per side | extract_top_pedestal: Cs, S2, S2x and S3 with the pair driving B on the clock generator's phases, an ideal amplifier closing each side in hold, the same levels | +2.9 mV, cubic 0.026 and 0.011 mV/V3 |
 | CL, beta, Ron_S2, open-loop gain and offset | extract_ota: the OTA with the top-plate switches, a DC servo and AC | 2.05 pF, 0.718, 322 ohm, 71 dB |
 | E0..E5, pole, slew, p1e fall rate | extract_hold_block: the hold stage's blocks (OTA, CMFB, DAC at code 32, pair and wells, clock generator, bias mirrors, Cs, S2, S2x, S3, S4), the FSM's pins tied as after ready, no comparator, vcmi and vocm from sources, 8 DC levels from -0.6 to 0.6 V | 3.35 ns, 66 V/us, 43 V/ns |
 
@@ -190,30 +207,33 @@ holds the HD3 of the two fits within 1.5 dB (row model_hold_check).
 
 The bench `model` runs the extraction, the model through both paths on th_sfdr's stimulus
 (Icarus), and its own runs of th_sfdr, switch_sfdr and the curve in place, all at one corner.
-Its figures at the four corners, from the bench `model` in the CI run of commit 0343d51 (runs
-of `signoff sim signoff/gaybo.toml model --corner C` on commit 2827fad gave the same):
+Its copy of th_sfdr runs at reltol 1e-5, because the comparison is made at up to 104 dBc and
+th_sfdr's reltol 1e-4 reads 0.5 dB high at ss_cold. Its figures at the four corners, from the
+bench `model` in the CI run of commit b08a8fd:
 
 | corner | whole circuit | model | difference (<= 3 dB) | pair alone | model's switch alone | difference (<= 3 dB) | hold curve HD3, block run / in place |
 |---|---|---|---|---|---|---|---|
-| tt | 102.60 dBc | 103.64 dBc | 1.04 dB | 79.73 dBc | 79.40 dBc | 0.33 dB | -103.90 / -103.88 dBc |
-| ss_cold | 102.60 dBc | 99.99 dBc | 2.61 dB | 83.65 dBc | 82.98 dBc | 0.67 dB | -99.99 / -100.29 dBc |
-| ss_hot | 84.78 dBc | 83.93 dBc | 0.85 dB | 82.41 dBc | 81.99 dBc | 0.42 dB | -84.92 / -84.87 dBc |
-| ff_hot | 95.14 dBc | 94.93 dBc | 0.21 dB | 79.34 dBc | 78.80 dBc | 0.54 dB | -94.93 / -94.98 dBc |
+| tt | 104.58 dBc | 104.70 dBc | 0.12 dB | 95.21 dBc | 94.85 dBc | 0.36 dB | -104.99 / -104.98 dBc |
+| ss_cold | 103.86 dBc | 101.24 dBc | 2.62 dB | 109.46 dBc | 106.92 dBc | 2.54 dB | -101.24 / -101.61 dBc |
+| ss_hot | 85.01 dBc | 84.07 dBc | 0.94 dB | 99.12 dBc | 98.82 dBc | 0.30 dB | -85.07 / -85.03 dBc |
+| ff_hot | 95.34 dBc | 95.10 dBc | 0.24 dB | 96.03 dBc | 96.95 dBc | 0.92 dB | -95.10 / -95.15 dBc |
 
 The whole-circuit and pair-alone figures are on the extracted pair. The worst spur is HD3 at
-every corner on both paths. In the whole circuit it comes from the hold stage. At ss_cold the
-model follows the block run's curve, which matches the curve in place within 0.3 dB, while the
-whole circuit with a sine reads 2.3 dB better than its own DC curve. That is the largest
-difference of the four. The whole-circuit path does not read S1's pedestal, and the row
-model_s1_pedestal guards that: zeroing the pedestal moves the model's whole-circuit SFDR by
-0.00 dB at every corner (at most 0.1 dB).
+every corner on both paths. In the whole circuit it comes from the hold stage. At ss_cold both
+paths are closest to their limits. There the hold curve's HD3 is the small difference of its
+E3 and E5 terms, and the whole circuit with a sine reads 2.6 dB better than its own DC curve.
+The pair alone reads 109.5 dBc there, where the pedestal's cubic is under a microvolt: the
+pedestal deck runs at reltol 1e-6 for that reason (doc/failures.md, Model, entry 6). The
+whole-circuit path does not read S1's pedestal, and the row model_s1_pedestal guards that:
+zeroing the pedestal moves the model's whole-circuit SFDR by 0.00 dB at every corner (at most
+0.1 dB).
 
 The switch's Volterra kernels matter little in either path. These are printed by the bench
 `model` at tt:
 
-- Track-mode HD3 at 4.84 MHz is -136 dBc, and HD2 is -104 dBc a side, which the pair cancels.
+- Track-mode HD3 at 4.84 MHz is -134 dBc, and HD2 is -102 dBc a side, which the pair cancels.
 - With the sampling errors of eqs. (20)-(22), the switch alone onto 2 pF gives -108 dBc.
-- The extracted S1 pedestal alone gives @PED_TT@ dBc onto 2 pF at tt.
+- The extracted S1 pedestal alone gives -94.9 dBc onto 2 pF at tt.
 
 ### What sets the pair's SFDR alone
 
@@ -233,9 +253,9 @@ the extracted pair unless named, told that mechanism apart:
 | schematic pair, mcn at 0.42 um instead of 4 um | -91.4 |
 | the main device alone with an ideal bootstrapped gate (vin + 1.666 V) falling linearly to vss in 0.1, 0.3, 1 or 3 ns, body to source | -138 to -112 |
 
-With the turn-off described under "How S1 opens and closes", the pair alone reads @PAIR_RANGE@
+With the turn-off described under "How S1 opens and closes", the pair alone reads 95.2 to 109.5
 dBc. The error is still static: the pedestal taken at DC levels, which the model uses, gives
-HD3 within @PED_AGREE@ of switch_sfdr at tt, ss_hot and ff_hot. It no longer scales as 1/C
+HD3 within 1 dB of switch_sfdr at tt, ss_hot and ff_hot. It no longer scales as 1/C
 (see Load capacitance), because nothing draws a fixed charge through the pin any more. What is
 left is the main switch's own opening with a real gate edge, and the wells' step to vss in hold
 (see What the body tie buys). The kernels of the Volterra paper, with the sampling errors of
@@ -244,7 +264,7 @@ eqs. (20)-(22), put the ideal switch at about -108 dBc onto 2 pF at tt.
 ### Load capacitance
 
 The pair's SFDR alone against its load comes from transistor runs (`make switch-load`, on the
-pair of commit @PAIRCOMMIT@): switch_sfdr on the extracted pair with a MIM a side drawn as the
+pair of commit d3e7c15): switch_sfdr on the extracted pair with a MIM a side drawn as the
 product's, its side scaled by the square root of the load (two of the product's plates for
 4 pF). The model's switch alone is printed beside each, with the extracted pedestal scaled by
 B's capacitance.
@@ -270,7 +290,7 @@ B's capacitance.
 
 ### What the body tie buys
 
-The body tie was measured, not assumed (`make body-tie`, on the pair of commit @PAIRCOMMIT@).
+The body tie was measured, not assumed (`make body-tie`, on the pair of commit d3e7c15).
 The same decks ran with only the main switches' body moved to vss, a conventional bootstrapped
 switch, beside the product. Both versions are the schematic pair, because the variant has no
 layout. The input was at 4.84375 MHz and at 24.84375 MHz, undersampled onto the same bin 31.
@@ -279,15 +299,21 @@ layout. The input was at 4.84375 MHz and at 24.84375 MHz, undersampled onto the 
 |---|---|---|---|
 | pair alone, switch_sfdr | 4.84 MHz | 96.68 / 97.80 dBc | 99.38 / 102.25 dBc |
 | pair alone, switch_sfdr | 24.84 MHz | 95.82 / 92.53 dBc | 98.27 / 90.37 dBc |
-| model's switch alone | 4.84 MHz | @BT_M1@ | @BT_M2@ |
-| model's switch alone | 24.84 MHz | @BT_M3@ | @BT_M4@ |
+| model's switch alone | 4.84 MHz | 95.69 / 99.51 dBc | 99.20 / 104.67 dBc |
+| model's switch alone | 24.84 MHz | 95.72 / 97.52 dBc | 99.27 / 96.11 dBc |
 | whole circuit, th_sfdr | 4.84 MHz | 105.01 / 105.48 dBc | 85.21 / 85.37 dBc |
 | whole circuit, th_sfdr | 24.84 MHz | 85.65 / 84.26 dBc | 80.88 / 79.66 dBc |
+
+The model's rows come from its switch path with each version's own block runs, on the
+extraction decks of commit 8510e99. The model reads the body at vss 3.8 to 5.5 dB better at
+4.84 MHz and does not carry the tie's gain at 24.84 MHz at tt, so what the tie buys here is
+the transistors' figure.
 
 With the bootstrap's turn-off repaired, the tie pays where the input moves fast. At 24.84 MHz
 it buys 3.3 dB on the pair alone at tt and 7.9 dB at ss_hot, and 1.2 to 1.4 dB on the whole
 circuit. At the specified 4.84 MHz it costs the pair alone 1.1 dB at tt and 2.9 dB at ss_hot,
 and the whole circuit reads the same within 0.5 dB, because the hold stage sets it there.
+
 The wells' step to vss in hold is what the tie costs at 4.84 MHz. After S1 opens, each well
 sits where the falling gate left it, 0.37 to 0.83 V over the input range at tt, until bhold
 ties it to vss. That step reaches B through the main switch's drain area and its gate-edge
@@ -314,7 +340,7 @@ and th_sfdr unmoved. It is not in the product yet: the drawn pair, th_ready and 
 
 A slip in the OTA is caught and moves the model's figure as well. The planted fault
 circuit_ota_cascode_length draws the NMOS cascodes at L = 3 um. In CI's fault run of commit
-0343d51 it fails hold_pm at 51.0 (ss_cold) to 55.4 degrees (ff_hot), 53.7 at tt. On a patched
+b08a8fd it fails hold_pm at 51.0 (ss_cold) to 55.4 degrees (ff_hot). On a patched
 copy of commit fb21d56 at tt (its netlists and its model's whole-circuit path are those of
 0343d51), the whole circuit's SFDR falls to 80.04 dBc and the model, with its curve from the
 block run, follows to 79.70 dBc (`signoff sim signoff/gaybo.toml model --corner tt`). CI's
@@ -354,7 +380,8 @@ Spectrum of the 64 held samples of the whole circuit at tt with a full-scale 4.8
 ![SFDR against frequency](plots/model_sfdr_freq.png)
 
 SFDR against input frequency, full scale, from the model at the four corners, with the whole
-circuit's points at tt (extracted pair). The curve is flat: the hold stage's static curve sets
+circuit's points at tt (extracted pair), made on commit 2827fad, before the switch pair's
+turn-off was repaired, and not run again since. The curve is flat: the hold stage's static curve sets
 HD3 at every frequency, and the switch's kernels stay near -136 dBc. The model's amplitude
 sweep and a 4096-sample spectrum are in doc/model_records.md, with the commands that made them
 (`make model-records`, `make th-sfdr-points`, `make records-plots`).
@@ -363,17 +390,19 @@ sweep and a 4096-sample spectrum are in doc/model_records.md, with the commands 
 
 The held output after a full-scale step (-0.6 to +0.6 V differential) at tt, and its error
 against the value at the end of a 400 ns hold. The slew ends near 12 ns and the error is below
-1 mV from 17 ns on. Plotted by doc/plot_curves.py from th_step through `make curves`.
+1 mV from 17 ns on. Plotted by doc/plot_curves.py from th_step through `make curves`, on
+commit 0343d51, before the switch pair's turn-off was repaired; not run again since.
 
 ![calibration](plots/th_ready_code_tt.png)
 
 The trim code through power-up and calibration at tt. Reset is released at 300 ns and the wait
 ends near 2.8 us. Each trial then takes 800 ns, and ready rises at 7.7 us. Plotted by
-doc/plot_curves.py from th_ready through `make curves`.
+doc/plot_curves.py from th_ready through `make curves`, on commit 0343d51; not run again since.
 
 ![switch pair](plots/gaybo_switch_pair.png)
 
-The drawn switch pair (layout/gaybo_switch_pair.tcl, `make layout`), 70.9 x 50.2 um.
+The drawn switch pair (layout/gaybo_switch_pair.tcl, `make layout`), 70.9 x 50.2 um, with the
+kick capacitors over the upper channel and the gate pull-downs beside the wells.
 
 ## Block budgets
 
@@ -381,7 +410,7 @@ Each block was sized to the budget below. Figures are from its block bench at tt
 
 | block | budget | measured | run |
 |---|---|---|---|
-| switch pair | SFDR alone >= 86 dBc, Ron <= 50 ohm, gate voltage <= 1.95 V, drain-source <= 1.98 V | @BB_PAIR@ | switch_sfdr (extracted), th_sfdr and th_ready, CI run; the pair's Ron deck |
+| switch pair | SFDR alone >= 86 dBc, Ron <= 50 ohm, gate voltage <= 1.95 V, drain-source <= 1.98 V | 95.2 dBc (94.3 on a mismatch sample at tt), 39 ohm, gate 1.932 V at ff_hot and 1.973 V at sf, 1.9 V, -40 C (over the 1.95 V budget), drain-source 1.943 V at ss_cold | switch_sfdr (extracted), th_sfdr and th_ready, CI run; the pair's Ron deck |
 | OTA | A0 >= 70 dB, >= 60 dB at +/-0.6 V; GBW >= 60 MHz; PM >= 60 deg; <= 0.5 mA | 72.2 dB, 67.9 dB; 68.6 MHz; 72 deg; 0.41 mA | ota_ac |
 | OTA noise in hold | <= 140 uV | 132 uV (85 C, in the whole circuit) | th_noise |
 | CMFB | CM within 20 mV of vocm 2 us after power-up | 0.25 mV | ota_cmfb_tran |
@@ -393,7 +422,7 @@ Each block was sized to the budget below. Figures are from its block bench at tt
 
 The clock generator misses the lower end of its gap budget at ff_hot by 40 ps, because s1 now
 drives less gate (m9s and m6 went). The order still holds there, because S1 itself opens only
-as the bootstrap brings its gate onto the bottom plate, 0.25 to 0.44 ns after s1's edge.
+as the bootstrap brings its gate onto the bottom plate, 0.30 to 0.47 ns after s1's edge.
 
 The OTA's closed-loop thermal noise is kT/(beta CL) times the excess 1 + (noise conductance of
 sinks, top sources and cascodes) / (that of the input pair), and the pair's gm cancels. So the
@@ -426,8 +455,8 @@ circuits are the product's (th_sfdr then ran at reltol 1e-4). The other blocks r
 | cmp_decide (comparator) | decision, ns; polarity | 0.51; ok | 0.34; ok | 0.28; ok | 0.32; ok | 0.37; ok | 0.30; ok |
 | bias_startup (bias) | start-up, us (budget 2) | 0.58 | 0.64 | 0.79 | 0.76 | 0.76 | 1.04 |
 | clkgen_edges (clock generator) | s1 after p1e, ns; bhold after s1, ns | 0.29; 1.85 | 0.28; 1.43 | 0.29; 1.53 | 0.30; 1.55 | 0.33; 1.75 | 0.40; 1.98 |
-| th_sfdr, th_ready (gate voltage) | vgs_max, V (<= 1.98) | | | @FF19_VGS@ | 1.964, 1.973 | 1.940, 1.946 | |
-| th_sfdr, th_ready (drain-source) | vds_max, V (<= 1.98) | | | @FF19_VDS@ | 1.964, 1.973 | 1.960, 1.960 | |
+| th_sfdr, th_ready (gate voltage) | vgs_max, V (<= 1.98) | | | 1.932, 1.936 | 1.964, 1.973 | 1.940, 1.946 | |
+| th_sfdr, th_ready (drain-source) | vds_max, V (<= 1.98) | | | 1.932, 1.936 | 1.964, 1.973 | 1.960, 1.960 | |
 | th_sfdr, th_ready (whole circuit) | SFDR, dBc (>= 62); first valid, mV (<= 1) | | | | 98.93; 0.036 | 108.41; 0.045 | |
 
 Every row that these benches judge holds at these crossings. The tightest is the gate-source
@@ -447,10 +476,11 @@ each corner, switch_sfdr and trim_span 8, th_sfdr 4 at tt.
 
 | row | samples | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
-| th_offset (after trim) | 16 a corner | 0.022-0.509 mV | 0.004-0.436 mV | 0.006-0.532 mV | 0.015-0.655 mV | CI run |
-| switch_sfdr_mismatch | 8 | 79.57-79.99 dBc | 83.46-84.02 dBc | 82.35-82.86 dBc | 79.21-79.72 dBc | CI run |
-| th_sfdr_mismatch | 4 | 100.28-104.19 dBc | | | | CI run |
+| th_offset (after trim) | 16 a corner | 0.010-0.575 mV | 0.006-0.397 mV | 0.040-0.632 mV | 0.053-0.580 mV | CI run |
+| switch_sfdr_mismatch, switch_sfdr_budget_mismatch | 8 | 94.27-96.20 dBc | 99.49-112.0 dBc | 97.34-99.59 dBc | 94.90-97.63 dBc | CI run |
+| th_sfdr_mismatch | 4 | 98.92-105.22 dBc | | | | CI run |
 | trim_span_mismatch | 8 | 24.34-24.87 mV | 20.80-21.27 mV | 26.17-26.69 mV | 27.29-27.88 mV | CI run |
 
 The trim span is the tightest of these. Its smallest value, 20.61 mV, came at sf, 1.9 V,
--40 C over eight samples (see the crossings above).
+-40 C over eight samples (see the crossings above). The pair alone keeps 8 dB over its 86 dBc
+budget on every sample.

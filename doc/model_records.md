@@ -10,7 +10,10 @@ figure below comes from `make -j3 model-records` on commit 2827fad, run from an 
 build/records, which also wrote the plots in doc/plots through `make records-plots`. The
 whole-circuit points come from `make th-sfdr-points` on the same commit. Nothing is missed.
 The closest approach to a limit is the model's 83.9 dBc at ss_hot against the whole circuit's
-62 dBc.
+62 dBc. These records predate the repair of the switch pair's turn-off
+(commit d3e7c15) and the pedestal deck's tighter tolerance (commit 8510e99), and have not been
+run again since. Between the CI runs of commits 0343d51 and b08a8fd, th_sfdr moved from 102.6 to
+103.9 dBc at tt and the pair alone from 79.7 to 95.2 dBc.
 
 ## Commands
 
