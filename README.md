@@ -103,8 +103,10 @@ The drawn pair's own configuration signs off with zero DRC errors, an LVS match 
 an area of 3616 um2 (70.9 x 50.2 um) and two planted faults caught (a via left out of the
 drawing, caught by LVS; the well junctions reversed, caught by switch_sfdr). The whole
 circuit's configuration catches two more: the OTA's NMOS cascodes drawn at L = 3 um (hold_pm)
-and the FSM's ota_rst left out of trials 2 to 6 (fsm_bench). The one open item, a tool limit
-with its reason, is in `signoff/pending`, which `make test` prints. The datasheet is
+and the FSM's ota_rst left out of trials 2 to 6 (fsm_bench). Three open items, none of them
+a row of the specification, are in `signoff/pending`, which `make test` prints: a tool limit of
+the kit's well diode, the sampling path's gate-bulk and junction voltages, which no bench
+measures yet, and the bottom plate's dip at S1's turn-on. The datasheet is
 `doc/datasheet.md` and the model's long records are in `doc/model_records.md`. The review
 table, with each failing case, its fix and the run that covers it, is `doc/design_review.rst`.
 Design failures met on the way are in `doc/failures.md`.
