@@ -3,9 +3,10 @@ GAYBO design review
 
 The design was reviewed before any circuit was drawn, again on the first cut of the whole
 circuit, its netlists and waveforms, again on the signed-off design's model and on the
-plan to repair it, and once more on the switch pair's input-pin waveforms. Each failing case below was worked through or run, and each stays covered
-by a row, a bench or a test, except the last two, which concern leaves not drawn yet. Figures
-are in the README's results table, from the CI run named there.
+plan to repair it, and once more on the switch pair's input-pin waveforms. Each failing case
+below was worked through or run, and each stays covered by a row, a bench or a test, except
+the last two, which concern leaves not drawn yet. Figures are in the README's results table,
+from the CI run named there.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +168,7 @@ are in the README's results table, from the CI run named there.
        200 ohm source while S1 conducted, and that dip set the pair's SFDR alone (79.3 dBc at
        ff_hot, extracted).
      - serious
-     - mcn moved to bhold, so it turns on >= 1 ns after m9 is off. The gate now falls onto the
+     - mcn moved to bhold, so it turns on at least 0.77 ns after m9 opens. The gate now falls onto the
        bottom plate through mgf (kp lifted to the top plate by a kick capacitor on s1b and by
        mkq), and the gate pull-down carries gate and floating capacitor to vss together.
      - rows mcn_after_m9 (switch_order: mcn's gate at 0.3 V at least 0.5 ns after m9 opens,
@@ -198,7 +199,8 @@ are in the README's results table, from the CI run named there.
      - serious
      - The turn-off above keeps every bootstrap device within the capacitor's own voltage; m9s
        at 0.6 um and m8 at 3 um keep the gate ahead of the top plate at turn-on, at the cost of
-       a dip of the bottom plate to about -0.17 V for 50 ps there; the gate pull-down's cascode
+       a dip of the bottom plate to -0.05 to -0.20 V for about 50 ps there (listed in
+       signoff/pending); the gate pull-down's cascode
        m7 is an lvt device, because as a standard one it saw 2.07 V (vin + Vth).
      - rows vds_max, vds_max_cal (every corner), vds_max_1v9_cold and vds_max_cal_1v9_cold
        (tt and ff at 1.9 V, -40 C), each naming the device that sets it
