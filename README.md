@@ -113,7 +113,10 @@ Design failures met on the way are in `doc/failures.md`.
 
 The CI run took 26.4 minutes of wall time and 196.3 CPU-minutes for `make test` on 8 cores;
 `.ci/run` prints both. Both signoff/gaybo_switch_pair.toml and signoff/gaybo.toml ended
-SIGNOFF PASS. `signoff run --release` was not run on this commit.
+SIGNOFF PASS. A second clean-clone run, of commit a748296 (after b08a8fd only docs, comments
+and signoff/pending changed), also ended SIGNOFF PASS and took 27.1 minutes and 202.0
+CPU-minutes, 2 over the 200 CPU-minute budget: CI sits at the edge of that budget. `signoff run
+--release` was not run on either commit.
 
 ## Use
 
