@@ -1,6 +1,7 @@
 # GAYBO: `make` runs the main job (the whole circuit at the typical corner, with its spectrum
-# plot); `make test` runs the measurement tests and the whole sign-off of both configurations. `signoff` is a tool
-# the project needs (on PATH); only SIGNOFF PASS on its last line is signed off.
+# plot); `make test` runs the measurement tests and the whole sign-off of the three
+# configurations. `signoff` is a tool the project needs (on PATH); only SIGNOFF PASS on its last
+# line is signed off.
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 COSIM := build/cosim/gaybo_cal_fsm_cosim.so
@@ -18,12 +19,15 @@ $(COSIM): rtl/gaybo_cal_fsm_cosim.v rtl/gaybo_cal_fsm.sv
 	  || { tail -30 vlnggen.log; exit 1; }
 	test -f $(COSIM)
 
-# the drawn switch pair: Magic runs layout/gaybo_switch_pair.tcl (the kit's generators) into
-# build/layout/ (GDS and .mag, never committed); `make layout` also redraws its picture
+# the drawn leaves: Magic runs layout/gaybo_switch_pair.tcl and layout/gaybo_hold_network.tcl
+# (the kit's generators) into build/layout/ (GDS and .mag, never committed); each rule removes
+# only its own cell (the generated devices' .mag files are named by their parameters);
+# `make layout` also redraws their pictures
 LAYOUT := build/layout/gaybo_switch_pair.gds
+HOLD_LAYOUT := build/layout/gaybo_hold_network.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 $(LAYOUT): layout/gaybo_switch_pair.tcl spice/gaybo_switch_well.spice
-	rm -rf build/layout && mkdir -p build/layout
+	rm -f $(LAYOUT) build/layout/gaybo_switch_pair.mag build/layout/magic.log && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gaybo_switch_pair.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -30 build/layout/magic.log; exit 1; }
 	! grep -E 'must be at least|[Ee]rror|invalid command' build/layout/magic.log
@@ -33,11 +37,19 @@ $(LAYOUT): layout/gaybo_switch_pair.tcl spice/gaybo_switch_well.spice
 	test -f $(LAYOUT)
 doc/plots/gaybo_switch_pair.png: $(LAYOUT) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) $@
-layout: $(LAYOUT) doc/plots/gaybo_switch_pair.png
+$(HOLD_LAYOUT): layout/gaybo_hold_network.tcl
+	rm -f $(HOLD_LAYOUT) build/layout/gaybo_hold_network.mag && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gaybo_hold_network.tcl > build/layout/gaybo_hold_network.log 2>&1 \
+	  || { tail -30 build/layout/gaybo_hold_network.log; exit 1; }
+	! grep -E 'must be at least|[Ee]rror|invalid command' build/layout/gaybo_hold_network.log
+	test -f $(HOLD_LAYOUT)
+doc/plots/gaybo_hold_network.png: $(HOLD_LAYOUT) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $(HOLD_LAYOUT) $@
+layout: $(LAYOUT) $(HOLD_LAYOUT) doc/plots/gaybo_switch_pair.png doc/plots/gaybo_hold_network.png
 
 # the gate-source pairs of the sampling path, generated from the netlists: build/ holds the
 # fresh copy that signoff's rebuilt check compares with the committed bench/vgs_devices.spice
-build/vgs_devices.spice: meas/vgs_list.tcl spice/gaybo_th.spice spice/gaybo_switch_pair.spice
+build/vgs_devices.spice: meas/vgs_list.tcl spice/gaybo_th.spice spice/gaybo_switch_pair.spice spice/gaybo_hold_network.spice
 	mkdir -p build
 	tclsh meas/vgs_list.tcl > $@
 vgs-list: build/vgs_devices.spice
@@ -49,7 +61,7 @@ $(PY):
 	$(PY) -m pip install -q matplotlib numpy
 
 # the main job: th_sfdr at tt through signoff, its SFDR, and doc/plots/th_sfdr_tt.png
-main: $(COSIM) $(LAYOUT) $(PY)
+main: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) $(PY)
 	signoff sim signoff/gaybo.toml th_sfdr --corner tt | tee build/th_sfdr_tt.log
 	sfdr=$$(sed -n 's/^th_sfdr tt:.*sfdr_db=\([-0-9.]*\).*/\1/p' build/th_sfdr_tt.log); test -n "$$sfdr"; \
 	$(PY) doc/plot_spectrum.py build/signoff/gaybo.sim.th_sfdr/spec/th_sfdr/tt/th_sfdr \
@@ -58,7 +70,7 @@ main: $(COSIM) $(LAYOUT) $(PY)
 # reset in sampling and again in the search, whole circuit at tt, outside CI: th_reset runs as
 # the one bench of a configuration in build/th_reset that includes signoff/gaybo.toml
 .PHONY: th-reset
-th-reset: $(COSIM) $(LAYOUT)
+th-reset: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT)
 	rm -rf build/th_reset && mkdir -p build/th_reset
 	printf '%s\n' 'include = "signoff/gaybo.toml"' '[[bench]]' 'name = "th_reset"' \
 	  'deck = "bench/th_reset.spice"' \
@@ -74,7 +86,7 @@ th-reset: $(COSIM) $(LAYOUT)
 	    print "th-reset: " (ok ? "met" : "missed"); exit !ok }'
 
 # the datasheet's step and calibration curves: th_step and th_ready at tt, doc/plots
-curves: $(COSIM) $(LAYOUT) $(PY)
+curves: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) $(PY)
 	signoff sim signoff/gaybo.toml th_step --corner tt --samples 0 --out build/curves_step -j 1 | tee build/curves_step.log
 	signoff sim signoff/gaybo.toml th_ready --corner tt --samples 0 --out build/curves_ready -j 1 | tee build/curves_ready.log
 	$(PY) doc/plot_curves.py build/curves_step/spec/th_step/tt build/curves_ready/spec/th_ready/tt doc/plots \
@@ -89,7 +101,7 @@ curves: $(COSIM) $(LAYOUT) $(PY)
 # `make -j4 model-records` runs the four corners at once.
 RECORDS := build/records
 CORNERS := tt ss_cold ss_hot ff_hot
-MODEL_DEPS := $(COSIM) $(LAYOUT) bench/model.sh bench/th_sfdr.spice bench/gaybo_stim.spice \
+MODEL_DEPS := $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) bench/model.sh bench/th_sfdr.spice bench/gaybo_stim.spice \
   model/extract.tcl $(wildcard model/extract_*.spice) model/gaybo_th_model.sv \
   model/gaybo_th_model_tb.sv $(wildcard spice/*.spice) meas/sfdr.tcl meas/gaybo_meas.tcl
 SFDR_MEAS := meas/sfdr.tcl meas/gaybo_meas.tcl
@@ -228,7 +240,7 @@ model-records: $(RECORD_FILES)
 POINTS := build/th_sfdr_points
 .PHONY: th-sfdr-points
 th-sfdr-points: $(POINTS)/points.txt
-$(POINTS)/points.txt: $(COSIM) $(LAYOUT) bench/th_sfdr.spice bench/gaybo_stim.spice $(wildcard spice/*.spice) $(SFDR_MEAS)
+$(POINTS)/points.txt: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) bench/th_sfdr.spice bench/gaybo_stim.spice $(wildcard spice/*.spice) $(SFDR_MEAS)
 	rm -rf $(POINTS) && mkdir -p $(POINTS)
 	echo 'include = "signoff/gaybo.toml"' > $(POINTS)/points.toml
 	for k in $(POINT_BINS); do \
@@ -267,18 +279,22 @@ records-plots: model-records $(POINTS)/points.txt $(PY)
 meas-tests:
 	tclsh meas/tests/run.tcl
 
-# the whole sign-off, both configurations: the drawn pair alone, then the whole circuit; fails
-# on SIGNOFF FAIL or ERROR in either (SIGNOFF OPEN: every failure is pending)
+# the whole sign-off, three configurations: the drawn pair alone, the drawn hold network alone,
+# then the whole circuit; fails on SIGNOFF FAIL or ERROR in any (SIGNOFF OPEN: every failure is
+# pending)
 verdict = tail -n 1 $(1) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
-signoff: $(COSIM) build/vgs_devices.spice $(LAYOUT)
+signoff: $(COSIM) build/vgs_devices.spice $(LAYOUT) $(HOLD_LAYOUT)
 	mkdir -p build
 	rp=0; signoff run signoff/gaybo_switch_pair.toml 2>&1 | tee build/signoff_switch_pair.log || rp=$$?; \
+	rh=0; signoff run signoff/gaybo_hold_network.toml 2>&1 | tee build/signoff_hold_network.log || rh=$$?; \
 	rc=0; signoff run signoff/gaybo.toml 2>&1 | tee build/signoff.log || rc=$$?; \
 	echo "---- signoff/pending (rows not met or not built yet)"; cat signoff/pending; \
 	echo "---- verdicts"; \
 	echo "signoff/gaybo_switch_pair.toml: $$(tail -n 1 build/signoff_switch_pair.log)"; \
+	echo "signoff/gaybo_hold_network.toml: $$(tail -n 1 build/signoff_hold_network.log)"; \
 	echo "signoff/gaybo.toml: $$(tail -n 1 build/signoff.log)"; \
 	$(call verdict,build/signoff_switch_pair.log) && [ $$rp -eq 0 ] && \
+	$(call verdict,build/signoff_hold_network.log) && [ $$rh -eq 0 ] && \
 	$(call verdict,build/signoff.log) && [ $$rc -eq 0 ]
 
 test: meas-tests signoff

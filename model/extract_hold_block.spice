@@ -1,7 +1,7 @@
 extract_hold_block: the hold stage's closed-loop static curve from its blocks, its slew rate and time constant
 * The hold stage's blocks without the FSM, the comparator and the common-mode divider:
 * gaybo_ota, gaybo_cmfb, gaybo_trimdac, gaybo_switch_pair with gaybo_switch_well, gaybo_clkgen,
-* gaybo_bias for the OTA's bias currents, and S2, S2x, S3, S4, Cs and the wire loads of
+* gaybo_bias for the OTA's bias currents, gaybo_hold_network and the wire loads of
 * spice/gaybo_th.spice. The FSM's pins are tied as after ready at test = 1: cal = ota_rst =
 * cmp_en = 0, code 32. A fixture in place of any of these blocks moved E3 or E5 by more than
 * 1 dB at tt or ss_hot: 10 uA bias currents (the mirrors give 1 to 3 % more or less), a fixed
@@ -52,18 +52,8 @@ xota vdd vss tp tn outp outn cmfb fp fn vbp vbnr gaybo_ota
 xcmfb vdd vss outp outn vocm vbnr cmfb c1 c1b c2 c2b gaybo_cmfb
 * code 32, cal = 0
 xdac vdd vss fp fn vbp vss vdd vss vss vss vss vss gaybo_trimdac
-* sampling capacitors and hold-stage switches as in gaybo_th_core
-xcsp tp bp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcsn tn bn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xs2p tp p1e vcmi vss gaybo_th_s2
-xs2n tn p1e vcmi vss gaybo_th_s2
-xs2x tp p1e tn vss gaybo_th_s2
-xs3p bp outp p2 p2b vdd vss gaybo_th_s3
-xs3n bn outn p2 p2b vdd vss gaybo_th_s3
-xs4 outp outn s4 s4b vdd vss gaybo_th_s4
+xhold vdd vss tp tn bp bn outp outn vcmi p1e p2 p2b s4 s4b gaybo_hold_network
 * gaybo_th_core's wire loads
-ctp tp vss 4f
-ctn tn vss 4f
 cbp bp vss 6f
 cbn bn vss 6f
 coutp outp vss 10f

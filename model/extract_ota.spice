@@ -30,43 +30,43 @@ vmn in tn 0
 * DUT
 x1 vdd 0 tp tn outp outn cmfb fp fn vbp vbnr gaybo_ota
 x3 vdd 0 fp fn vbp 0 vdd 0 0 0 0 0 gaybo_trimdac
-xs2p tp p1e cmi 0 gaybo_th_s2
-xs2n tn p1e cmi 0 gaybo_th_s2
-xs2x tp p1e tn 0 gaybo_th_s2
+* the hold network with every switch off; each B follows its top plate, so Cs carries no
+* current and the top plate's reading is the OTA's input, S2, S2x and the wiring
+xh1 vdd 0 tp tn bfp bfn vocm vocm cmi p1e 0 vdd 0 vdd gaybo_hold_network
+bbfp bfp 0 v = v(tp)
+bbfn bfn 0 v = v(tn)
 
 * LOAD
 * 2 pF (next stage) + 0.3 pF (CMFB) a side
 clp outp 0 2.3p
 cln outn 0 2.3p
 
-* Cs alone, for its value at the corner
-vcs cs 0 dc 0 ac 1
-xcs cs 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-
-* B in track: Cs to the top plate at vcmi, S3 off to the output at vocm, the wire
+* B in track: Cs to the top plate at vcmi, S3 off to the output at vocm, the wire; both sides
+* driven together. Cs is the current that B's swing puts into the held top plates.
 vbb bb 0 dc 0.9 ac 1
-xcsb cmi bb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xs3b bb vocm 0 vdd vdd 0 gaybo_th_s3
-cwb bb 0 6f
+vt3 t3 0 {10/36*vdd}
+xh3 vdd 0 t3 t3 bb bb vocm vocm cmi 0 0 vdd 0 vdd gaybo_hold_network
+cwb bb 0 12f
 
-* S2 on at vcmi, 1 mV across
+* S2 on at vcmi, 1 mV across: both top plates at vcmi (S2x carries nothing), vcmi 1 mV below
 vg2 g2 0 {vdd}
 vb2 b2 cmi -1m
-xs2on cmi g2 b2 0 gaybo_th_s2
+xh4 vdd 0 cmi cmi b4 b4 vocm vocm b2 g2 0 vdd 0 vdd gaybo_hold_network
+vb4 b4 0 0.9
 
 .control
-save v(s1) v(cmfb) i(vmp) i(vmn) i(vcs) i(vbb) i(vb2)
+save v(s1) v(cmfb) i(vmp) i(vmn) i(vt3) i(vbb) i(vb2)
 dc vt -0.72 0.72 0.01
 let vin_ota = v(s1)
 wrdata extract_ota_dc.rec vin_ota
 alter vt dc = 0
 op
-let ron_s2 = 1m / abs(i(vb2))
+let ron_s2 = 2 * 1m / abs(i(vb2))
 let cmfb0 = v(cmfb)
 ac lin 1 1meg 1meg
 let ct = imag(i(vmp)) / (2*pi*1meg) / 0.5
-let cs = -imag(i(vcs)) / (2*pi*1meg)
-let cb = -imag(i(vbb)) / (2*pi*1meg)
+let cs = imag(i(vt3)) / (2*pi*1meg) / 2
+let cb = -imag(i(vbb)) / (2*pi*1meg) / 2
 echo "ota ct_f = $&ct"
 echo "ota cs_f = $&cs"
 echo "ota cb_f = $&cb"

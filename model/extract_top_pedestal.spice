@@ -1,5 +1,5 @@
 extract_top_pedestal: held error of the top plates' charge step as S2 opens, with the pair driving B
-* The hold network of gaybo_th (Cs, S2, S2x, S3) with the switch pair driving B from the levels
+* The hold network of gaybo_th (Cs, S2, S2x, S3; S4 held off) with the switch pair driving B from the levels
 * through 200 ohm, on gaybo_clkgen's phases. An ideal amplifier per side (2 mS into 10 Mohm and
 * the 2 pF load: 86 dB, 160 MHz) closes each flip-around loop in hold and holds T at vcmi, so
 * the output is the input less T's charge step over Cs, whatever T's other capacitance and
@@ -30,13 +30,7 @@ rsn ln inn 200
 xck vdd vss ph1 ph2 cal cal cal s1 s1b bhold p1e p2 p2b s4 s4b c1 c1b c2 c2b cmpclk gaybo_clkgen
 x1 vdd vss inp inn bp bn s1 s1b bhold wellp welln gaybo_switch_pair
 x2 vdd wellp welln gaybo_switch_well
-xcsp tp bp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcsn tn bn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xs2p tp p1e cmi vss gaybo_th_s2
-xs2n tn p1e cmi vss gaybo_th_s2
-xs2x tp p1e tn vss gaybo_th_s2
-xs3p bp outp p2 p2b vdd vss gaybo_th_s3
-xs3n bn outn p2 p2b vdd vss gaybo_th_s3
+xhold vdd vss tp tn bp bn outp outn cmi p1e p2 p2b vss vdd gaybo_hold_network
 * ideal amplifiers
 gap ocm outp cmi tp 2m
 gan ocm outn cmi tn 2m
@@ -44,8 +38,6 @@ rap outp ocm 10meg
 ran outn ocm 10meg
 cap outp 0 2p
 can outn 0 2p
-ctp tp vss 4f
-ctn tn vss 4f
 * the top plates' DC path for the operating point (in hold every switch at T is open)
 rtp tp cmi 1e12
 rtn tn cmi 1e12

@@ -452,6 +452,65 @@ case order_garbled {
     if {$rc == 0} { error "a short row read: $out" }
 }
 
+# hold network's pedestal: a known cubic over 13 levels
+proc pedestal_record {file {k0 1e-3} {k1 2e-5} {k3 1e-4}} {
+    set text ""
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [expr {-0.6 + 0.1 * $k}]
+        append text [format "%.6f %.12e\n" $x [expr {$k0 + $k1 * $x + $k3 * $x * $x * $x}]]
+    }
+    write $file $text
+}
+case pedestal {
+    pedestal_record ped.rec
+    lassign [measure pedestal.tcl ped.rec] rc out
+    if {$rc} { error "pedestal.tcl failed on a clean record: $out" }
+    # odd cubic on symmetric levels: the line's intercept is k0, its slope k1 + k3 S4 / S2
+    set s2 0.0; set s4 0.0
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [expr {-0.6 + 0.1 * $k}]
+        set s2 [expr {$s2 + $x * $x}]; set s4 [expr {$s4 + pow($x, 4)}]
+    }
+    set b1 [expr {2e-5 + 1e-4 * $s4 / $s2}]
+    set worst 0.0
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [expr {-0.6 + 0.1 * $k}]
+        set r [expr {abs(2e-5 * $x + 1e-4 * pow($x, 3) - $b1 * $x)}]
+        if {$r > $worst} { set worst $r }
+    }
+    foreach {name want tol} [list offset_mv 1.0 1e-4 gain_err_pct [expr {$b1 * 100}] 1e-5 \
+            nl_dbc [expr {20 * log10($worst / 0.6)}] 0.1 hd3_dbc [expr {20 * log10(1e-4 * 0.36 / 4)}] 0.1] {
+        set v [figure $out $name]
+        if {$v eq "" || abs($v - $want) > $tol} { error "$name = '$v', expected $want" }
+    }
+    # a straight line has no nonlinear part: the printed floor
+    pedestal_record ped.rec 1e-3 2e-5 0
+    lassign [measure pedestal.tcl ped.rec] rc out
+    if {$rc || [figure $out nl_dbc] > -200} { error "a straight line read: $out" }
+}
+case pedestal_garbled {
+    file delete ped.rec
+    lassign [measure pedestal.tcl ped.rec] rc out
+    if {$rc == 0} { error "missing record read: $out" }
+    # a failed measure's 99
+    pedestal_record ped.rec
+    set lines [split [string trimright [slurp ped.rec] \n] \n]
+    write ped.rec [join [lreplace $lines 4 4 "-0.2 99"] \n]\n
+    lassign [measure pedestal.tcl ped.rec] rc out
+    if {$rc == 0} { error "a failed measure read: $out" }
+    # six levels
+    write ped.rec [join [lrange $lines 0 5] \n]\n
+    lassign [measure pedestal.tcl ped.rec] rc out
+    if {$rc == 0} { error "six levels read: $out" }
+    # a word in place of a number
+    write ped.rec [join [lreplace $lines 2 2 "-0.4 nan"] \n]\n
+    lassign [measure pedestal.tcl ped.rec] rc out
+    if {$rc == 0} { error "nan read: $out" }
+    write ped.rec [join [lreplace $lines 2 2 "-0.4 1e-5 3"] \n]\n
+    lassign [measure pedestal.tcl ped.rec] rc out
+    if {$rc == 0} { error "three columns read: $out" }
+}
+
 set known {}
 set mf [file join $here misses]
 if {[file exists $mf]} {

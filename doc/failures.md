@@ -279,6 +279,22 @@ was made, and are named by bench). Newest blocks first within each section.
    supply track between every two clock tracks (s1 to s1b 0.5 fF): 1.955 V in th_ready and
    1.946 V in th_sfdr at ff_hot. Runs: th_ready and th_sfdr at ff_hot on the extraction.
 
+## Drawn hold network (layout/gaybo_hold_network.tcl, bench/hold_pedestal.spice)
+1. **Strips routed out through the gate contacts.** The kit's nfet generator ignores topc 0 at
+   L = 0.15 um with more than one finger and places the gate contacts alternately above and
+   below the channel, so S3's first routing brought its source and drain strips out across
+   them; DRC does not see such a short. Found by reading the generator. Fix: m2 straps across
+   the channels, as the pair's main switch has, with the two gate rows joined on one side.
+2. **Magic DRC errors in the first draft.** m3 pads of the via stacks under the minimum area,
+   and S2x's two via pads 0.12 um apart. Fix: longer m3 pads, S2x's vias offset in y.
+3. **The leaf's pedestal deck stopped on "timestep too small"** 7-40 ns into the first hold,
+   always at a branch of an ideal phase source. Cause: an ideal amplifier with no reset drove
+   the outputs past the rails in track (its loop is open while S3 is off), into the drain
+   junctions of S3's and S4's pfets, and the ideal sources that drove the gates carried the
+   solver's error. Fix: the amplifier is reset to vocm with S4, as the OTA is, and each phase
+   drives its gates through 100 ohm; the deck runs at reltol 1e-5 (1e-6 failed). Runs: copies of
+   bench/hold_pedestal.spice at tt by hand.
+
 ## Model (model/)
 1. **The OTA's DC curve read the hold stage's HD3 6 dB high.** The first extraction took the
    hold stage's static curve from a DC sweep of the OTA alone (ideal bias currents and common-mode
