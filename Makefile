@@ -8,7 +8,7 @@ COSIM := build/cosim/gaybo_cal_fsm_cosim.so
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all main test meas-tests signoff cosim vgs-list layout curves clean
+.PHONY: all main test meas-tests signoff cosim vgs-list layout fold curves clean
 all: main
 
 # the FSM as a d_cosim library (Verilator through ngspice's vlnggen); never committed
@@ -47,6 +47,18 @@ doc/plots/gaybo_hold_network.png: $(HOLD_LAYOUT) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(HOLD_LAYOUT) $@
 layout: $(LAYOUT) $(HOLD_LAYOUT) doc/plots/gaybo_switch_pair.png doc/plots/gaybo_hold_network.png
 
+# the OTA and the trim DAC are written as their drawn units; every run simulates them from
+# build/fold/, each group of parallel units folded into one instance with m and the group's
+# mismatch (bench/fold_units.tcl; th_step at tt took 92 CPU-s folded against 211 as units, with
+# the same held values)
+FOLDED := build/fold/gaybo_ota.spice build/fold/gaybo_trimdac.spice
+build/fold/%.spice: spice/%.spice bench/fold_units.tcl
+	mkdir -p build/fold
+	tclsh bench/fold_units.tcl $< $@
+fold: $(FOLDED)
+# everything that a whole-circuit run needs built
+LEAVES := $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) $(FOLDED)
+
 # the gate-source pairs of the sampling path, generated from the netlists: build/ holds the
 # fresh copy that signoff's rebuilt check compares with the committed bench/vgs_devices.spice
 build/vgs_devices.spice: meas/vgs_list.tcl spice/gaybo_th.spice spice/gaybo_switch_pair.spice spice/gaybo_hold_network.spice
@@ -61,7 +73,7 @@ $(PY):
 	$(PY) -m pip install -q matplotlib numpy
 
 # the main job: th_sfdr at tt through signoff, its SFDR, and doc/plots/th_sfdr_tt.png
-main: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) $(PY)
+main: $(LEAVES) $(PY)
 	signoff sim signoff/gaybo.toml th_sfdr --corner tt | tee build/th_sfdr_tt.log
 	sfdr=$$(sed -n 's/^th_sfdr tt:.*sfdr_db=\([-0-9.]*\).*/\1/p' build/th_sfdr_tt.log); test -n "$$sfdr"; \
 	$(PY) doc/plot_spectrum.py build/signoff/gaybo.sim.th_sfdr/spec/th_sfdr/tt/th_sfdr \
@@ -70,7 +82,7 @@ main: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) $(PY)
 # reset in sampling and again in the search, whole circuit at tt, outside CI: th_reset runs as
 # the one bench of a configuration in build/th_reset that includes signoff/gaybo.toml
 .PHONY: th-reset
-th-reset: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT)
+th-reset: $(LEAVES)
 	rm -rf build/th_reset && mkdir -p build/th_reset
 	printf '%s\n' 'include = "signoff/gaybo.toml"' '[[bench]]' 'name = "th_reset"' \
 	  'deck = "bench/th_reset.spice"' \
@@ -86,7 +98,7 @@ th-reset: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT)
 	    print "th-reset: " (ok ? "met" : "missed"); exit !ok }'
 
 # the datasheet's step and calibration curves: th_step and th_ready at tt, doc/plots
-curves: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) $(PY)
+curves: $(LEAVES) $(PY)
 	signoff sim signoff/gaybo.toml th_step --corner tt --samples 0 --out build/curves_step -j 1 | tee build/curves_step.log
 	signoff sim signoff/gaybo.toml th_ready --corner tt --samples 0 --out build/curves_ready -j 1 | tee build/curves_ready.log
 	$(PY) doc/plot_curves.py build/curves_step/spec/th_step/tt build/curves_ready/spec/th_ready/tt doc/plots \
@@ -101,7 +113,7 @@ curves: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) $(PY)
 # `make -j4 model-records` runs the four corners at once.
 RECORDS := build/records
 CORNERS := tt ss_cold ss_hot ff_hot
-MODEL_DEPS := $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) bench/model.sh bench/th_sfdr.spice bench/gaybo_stim.spice \
+MODEL_DEPS := $(LEAVES) bench/model.sh bench/th_sfdr.spice bench/gaybo_stim.spice \
   model/extract.tcl $(wildcard model/extract_*.spice) model/gaybo_th_model.sv \
   model/gaybo_th_model_tb.sv $(wildcard spice/*.spice) meas/sfdr.tcl meas/gaybo_meas.tcl
 SFDR_MEAS := meas/sfdr.tcl meas/gaybo_meas.tcl
@@ -240,7 +252,7 @@ model-records: $(RECORD_FILES)
 POINTS := build/th_sfdr_points
 .PHONY: th-sfdr-points
 th-sfdr-points: $(POINTS)/points.txt
-$(POINTS)/points.txt: $(COSIM) $(LAYOUT) $(HOLD_LAYOUT) bench/th_sfdr.spice bench/gaybo_stim.spice $(wildcard spice/*.spice) $(SFDR_MEAS)
+$(POINTS)/points.txt: $(LEAVES) bench/th_sfdr.spice bench/gaybo_stim.spice $(wildcard spice/*.spice) $(SFDR_MEAS)
 	rm -rf $(POINTS) && mkdir -p $(POINTS)
 	echo 'include = "signoff/gaybo.toml"' > $(POINTS)/points.toml
 	for k in $(POINT_BINS); do \
@@ -283,7 +295,7 @@ meas-tests:
 # then the whole circuit; fails on SIGNOFF FAIL or ERROR in any (SIGNOFF OPEN: every failure is
 # pending)
 verdict = tail -n 1 $(1) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
-signoff: $(COSIM) build/vgs_devices.spice $(LAYOUT) $(HOLD_LAYOUT)
+signoff: $(LEAVES) build/vgs_devices.spice
 	mkdir -p build
 	rp=0; signoff run signoff/gaybo_switch_pair.toml 2>&1 | tee build/signoff_switch_pair.log || rp=$$?; \
 	rh=0; signoff run signoff/gaybo_hold_network.toml 2>&1 | tee build/signoff_hold_network.log || rh=$$?; \
@@ -342,7 +354,7 @@ LOAD_CORNERS := tt ss_hot ff_hot
 LOAD_COLS := %-9s %-7s %8s %8s %8s %10s
 .PHONY: switch-load
 switch-load: $(SWITCH_LOAD)/load.txt
-$(SWITCH_LOAD)/transistors.txt: $(LAYOUT) bench/switch_sfdr.spice $(wildcard spice/*.spice) signoff/gaybo.toml \
+$(SWITCH_LOAD)/transistors.txt: $(LEAVES) bench/switch_sfdr.spice $(wildcard spice/*.spice) signoff/gaybo.toml \
   signoff/gaybo.limits.toml $(SFDR_MEAS)
 	test -n "$(LEAF_CELLS)"
 	rm -rf $(SWITCH_LOAD) && mkdir -p $(SWITCH_LOAD)
