@@ -511,6 +511,38 @@ case pedestal_garbled {
     if {$rc == 0} { error "three columns read: $out" }
 }
 
+# bench/fold_units.tcl on a small netlist
+case fold_units {
+    write fold_in.spice [join {
+        ".subckt cell a b g vdd vss"
+        "* three units, one drawn reversed, with inner and outer areas"
+        "x1 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1 as=2 pd=3 ps=4"
+        "x2 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=2 as=3 pd=4 ps=5"
+        "x3 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=3 as=1 pd=5 ps=3"
+        "* another length: not folded"
+        "x4 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1 as=1 pd=3 ps=3"
+        "xc1 a b sky130_fd_pr__cap_mim_m3_1 w=4 l=4"
+        "xc2 a b sky130_fd_pr__cap_mim_m3_1 w=4 l=4"
+        "+ "
+        "c9 a vss 1f"
+        ".ends cell"
+    } \n]\n
+    set rc [catch {exec tclsh [file join $meas .. bench fold_units.tcl] fold_in.spice fold_out.spice 2>@1} out]
+    if {$rc} { error "fold_units.tcl failed: $out" }
+    set t [slurp fold_out.spice]
+    # x2 drawn from b to a: its areas exchanged (ad 3, as 2), then averaged with x1 and x3
+    set want1 "x1 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=2.33333 as=1.66667 pd=4.33333 ps=3.66667 mult=3 m=3"
+    if {[string first $want1 $t] < 0} { error "three units not folded as expected:\n$t" }
+    if {[string first "x4 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1 as=1 pd=3 ps=3" $t] < 0} { error "lone device changed:\n$t" }
+    if {[string first "xc1 a b sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=2 m=2" $t] < 0} { error "MIM units not folded:\n$t" }
+    if {[string first "c9 a vss 1f" $t] < 0 || [regexp {\mx2\M|\mx3\M|\mxc2\M} $t]} { error "lines lost or kept twice:\n$t" }
+    # a parameter it cannot read
+    write fold_in.spice "x1 a g b vss sky130_fd_pr__nfet_01v8 w=5 l\n"
+    if {![catch {exec tclsh [file join $meas .. bench fold_units.tcl] fold_in.spice fold_out.spice 2>@1} out]} {
+        error "an unparsed parameter was folded: $out"
+    }
+}
+
 set known {}
 set mf [file join $here misses]
 if {[file exists $mf]} {
