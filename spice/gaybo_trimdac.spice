@@ -1,4 +1,5 @@
 .subckt gaybo_trimdac vdd vss fp fn vbp cal t5 t4 t3 t2 t1 t0
+* typed out by spice/gaybo_units.py
 * I(fp) - I(fn) = (2*(code - 32) - cal) * Iunit; current into fp raises outp - outn
 
 * COMPLEMENTS
@@ -17,114 +18,140 @@ xi0p t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xicn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xicp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* CURRENT CELLS
-* unit 2/4.85 on the tail's gate: ~0.52 uA, span 64 Iunit/gm1 ~ 24.6 mV, follows the pair's gm/Id
-* Bit k is 2^k separate units: pfet_01v8's |Vth| falls ~40 mV from W 8 to W 2, so
-* width-scaled cells step by 1.6, not 2.
-* bit 5: 32 unit(s) into d5
-xc5_0 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_1 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_2 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_3 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_4 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_5 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_6 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_7 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_8 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_9 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_10 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_11 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_12 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_13 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_14 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_15 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_16 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_17 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_18 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_19 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_20 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_21 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_22 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_23 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_24 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_25 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_26 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_27 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_28 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_29 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_30 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc5_31 d5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 4: 16 unit(s) into d4
-xc4_0 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_1 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_2 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_3 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_4 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_5 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_6 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_7 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_8 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_9 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_10 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_11 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_12 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_13 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_14 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc4_15 d4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 3: 8 unit(s) into d3
-xc3_0 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3_1 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3_2 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3_3 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3_4 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3_5 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3_6 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3_7 d3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 2: 4 unit(s) into d2
-xc2_0 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2_1 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2_2 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc2_3 d2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 1: 2 unit(s) into d1
-xc1_0 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1_1 d1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 0: 1 unit(s) into d0
-xc0_0 d0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fixed unit into fn: code 32 is zero
-xcf fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half-LSB unit into fn while cal, else to vss
-xcc dc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4.85 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SOURCE
+* 5 units of the OTA's tail (8/1 on vbp), 50 uA: Iunit is 5/77 of a tail unit by
+* count, so the span, Iunit/gm1, follows the tail through corners, fingers and layout
+xmt_0 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_1 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_2 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_3 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_4 s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* SPLITTER
+* 77 equal legs 2/4, sources on s, gates at vss: each carries 1/77 of the source.
+* Vov ~0.2 V: s sits >= 0.34 V below vdd (ss_cold), the legs >= 0.7 V above their drains.
+* Bit k is 2^k legs.
+* bit 5: 32 legs into d5
+xl5_0 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_1 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_2 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_3 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_4 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_5 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_6 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_7 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_8 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_9 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_10 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_11 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_12 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_13 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_14 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_15 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_16 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_17 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_18 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_19 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_20 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_21 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_22 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_23 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_24 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_25 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_26 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_27 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_28 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_29 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_30 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl5_31 d5 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 4: 16 legs into d4
+xl4_0 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_1 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_2 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_3 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_4 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_5 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_6 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_7 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_8 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_9 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_10 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_11 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_12 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_13 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_14 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl4_15 d4 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 3: 8 legs into d3
+xl3_0 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3_1 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3_2 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3_3 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3_4 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3_5 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3_6 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3_7 d3 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 2: 4 legs into d2
+xl2_0 d2 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2_1 d2 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2_2 d2 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2_3 d2 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 1: 2 legs into d1
+xl1_0 d1 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl1_1 d1 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bit 0: 1 leg into d0
+xl0_0 d0 vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fixed leg into fn: code 32 is zero
+xlf fn vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half-LSB leg into fn while cal, else to vss
+xlc dc vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6 legs into each folding node: common-mode current that, with the bits, balances
+* the OTA's sinks at cmfb = vbnr
+xlcp_0 fp vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcp_1 fp vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcp_2 fp vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcp_3 fp vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcp_4 fp vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcp_5 fp vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcn_0 fn vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcn_1 fn vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcn_2 fn vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcn_3 fn vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcn_4 fn vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcn_5 fn vss s vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STEERING
-* lvt, W with the bit's current: Vsg ~0.6 V leaves the cell >= 0.6 V at 1.7 V
-xs5p fp t5b d5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs5n fn t5  d5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xs4p fp t4b d4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs4n fn t4  d4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3p fp t3b d3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3n fn t3  d3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2p fp t2b d2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n fn t2  d2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1p fp t1b d1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n fn t1  d1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs0p fp t0b d0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs0n fn t0  d0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscn fn  calb dc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xscd vss cal  dc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nfet, gate at the rail: each d within 45 mV of its folding node, so every leg has the
+* same Vsd; bits 5 and 4 wider for their 20 and 10 uA
+xs5p d5 t5 fp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5n d5 t5b fn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4p d4 t4 fp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs4n d4 t4b fn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs3p d3 t3 fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3n d3 t3b fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2p d2 t2 fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n d2 t2b fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1p d1 t1 fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1n d1 t1b fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0p d0 t0 fp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs0n d0 t0b fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xscn dc cal fn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xscd dc calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOADS
 * folding-node runs to the OTA: ~100 um
 cwfp fp vss 10f
 cwfn fn vss 10f
-* cell drains: ~60 um for bit 5, ~30 um bit 4, ~15 um below
+* leg drains: ~60 um for bit 5, ~30 um bit 4, ~15 um below
 cwd5 d5 vss 6f
 cwd4 d4 vss 3f
 cwd3 d3 vss 1.5f
 cwd2 d2 vss 1.5f
 cwd1 d1 vss 1.5f
 cwd0 d0 vss 1.5f
-* gate line across 66 units: ~150 um
-cwvbp vbp vss 15f
+* splitter source across the legs: ~150 um
+cws s vss 15f
+* gate line of the source units: ~50 um
+cwvbp vbp vss 5f
 * code lines from the logic: ~100 um
 cwt5 t5 vss 10f
 cwt4 t4 vss 10f

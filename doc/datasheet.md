@@ -404,6 +404,43 @@ doc/plot_curves.py from th_ready through `make curves`, on commit 0343d51; not r
 The drawn switch pair (layout/gaybo_switch_pair.tcl, `make layout`), 70.9 x 50.2 um, with the
 kick capacitors over the upper channel and the gate pull-downs beside the wells.
 
+## The drawn hold network
+
+![hold network](plots/gaybo_hold_network.png)
+
+The hold network (spice/gaybo_hold_network.spice, drawn by layout/gaybo_hold_network.tcl,
+`make layout`) holds Cs+ and Cs-, S2+, S2-, S2x, S3+, S3- and S4: 120.0 x 93.6 um
+(11346 um2). Each Cs is 16 MIM units of 7.75 x 7.75 um (2.00 pF a side at tt with the units'
+edges) in one 4 x 8 array, columns in the order + - - + - + + -, so that both sides share the
+centroid and the first and second moments along the rows, inside a ring of 28 dummies whose
+plates are shorted to vss. The top-plate tracks of Cs+ leave upward and those of Cs- downward,
+so no two T tracks cross, and both trunks run up the central channel with the same length;
+T crosses no B route and no clock line. S2+ and S2- lie mirrored about the axis with S2x on it
+at the top, S3+ and S3- mirrored with S4 on the axis at the bottom. S3 is drawn as 7.5 um
+fingers (n four, p eight) with B on the inner strips, S4 as 5 um fingers.
+
+Its configuration, signoff/gaybo_hold_network.toml, signs it off alone (`signoff run`, run of
+commit b61e029 by hand): DRC 0, LVS match (25 devices after parallel units are merged; the
+dummies drop out as shorted), and one row of the project's own, hold_pedestal_nl: the hold
+network between an ideal 40 ohm switch and ideal amplifiers, held error at 13 DC levels across
+the input range, largest distance from its straight line. Extracted, it reads -167.6, -167.7,
+-168.3 and -159.1 dB of full scale at tt, ss_cold, ss_hot and ff_hot (limit -90), with an
+offset under 1 uV and a gain error of -0.005 % (the ideal amplifiers' finite gain and the top
+plates' capacitance). The network is linear by construction: T's charge is fixed when S2 opens
+and B returns to its sampled level in hold, so no junction on either node changes its charge
+with the input. A slip in its drawing is caught by LVS: the planted fault
+layout_hold_dummy_floating leaves out the m4 sheet that shorts the dummies, so eight dummies'
+bottom plates float.
+
+What the extraction adds, per side (Magic, C only, tt): B to vss 72-76 fF (the units' bottom
+plates over the substrate), B+ to B- 53.7 fF (the B lines under the other side's plates), T+ to
+T- 25.4 fF, T to vss 14.7 fF, T+ to B- and T- to B+ 5.8 fF each. Cs extracts at 2.097 pF a
+side against 1.997 pF for the units alone: Magic counts the m4 strap over each unit's m3 bottom
+plate a second time, although the MIM's own top plate lies between them, so the extracted Cs
+is about 5 % high on both sides alike. The whole-circuit rate barely moves: th_step at tt took
+103.8 CPU-s with the network extracted against 98.5 on its schematic (one thread), so every
+run simulates Magic's extraction as it is, without folding.
+
 ## Block budgets
 
 Each block was sized to the budget below. Figures are from its block bench at tt unless named.
