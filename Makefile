@@ -8,7 +8,7 @@ COSIM := build/cosim/gaybo_cal_fsm_cosim.so
 VENV := build/venv
 PY := $(VENV)/bin/python
 
-.PHONY: all main test meas-tests signoff cosim vgs-list layout fold curves clean
+.PHONY: all main test meas-tests signoff cosim vgs-list units layout fold curves clean
 all: main
 
 # the FSM as a d_cosim library (Verilator through ngspice's vlnggen); never committed
@@ -46,6 +46,15 @@ $(HOLD_LAYOUT): layout/gaybo_hold_network.tcl
 doc/plots/gaybo_hold_network.png: $(HOLD_LAYOUT) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(HOLD_LAYOUT) $@
 layout: $(LAYOUT) $(HOLD_LAYOUT) doc/plots/gaybo_switch_pair.png doc/plots/gaybo_hold_network.png
+
+# the OTA and the trim DAC as their drawn units, one instance line a unit, typed out by
+# spice/gaybo_units.py; build/units/ holds the fresh copy that signoff's rebuilt check compares
+# with the committed netlists
+UNITS := build/units/gaybo_ota.spice build/units/gaybo_trimdac.spice
+$(UNITS) &: spice/gaybo_units.py
+	python3 spice/gaybo_units.py build/units
+units: $(UNITS)
+	cp $(UNITS) spice/
 
 # the OTA and the trim DAC are written as their drawn units; every run simulates them from
 # build/fold/, each group of parallel units folded into one instance with m and the group's
@@ -295,7 +304,7 @@ meas-tests:
 # then the whole circuit; fails on SIGNOFF FAIL or ERROR in any (SIGNOFF OPEN: every failure is
 # pending)
 verdict = tail -n 1 $(1) | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
-signoff: $(LEAVES) build/vgs_devices.spice
+signoff: $(LEAVES) build/vgs_devices.spice $(UNITS)
 	mkdir -p build
 	rp=0; signoff run signoff/gaybo_switch_pair.toml 2>&1 | tee build/signoff_switch_pair.log || rp=$$?; \
 	rh=0; signoff run signoff/gaybo_hold_network.toml 2>&1 | tee build/signoff_hold_network.log || rh=$$?; \

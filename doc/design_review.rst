@@ -3,9 +3,9 @@ GAYBO design review
 
 The design was reviewed before any circuit was drawn, again on the first cut of the whole
 circuit, its netlists and waveforms, again on the signed-off design's model and on the
-plan to repair it, and once more on the switch pair's input-pin waveforms. Each failing case
-below was worked through or run, and each stays covered by a row, a bench or a test, except
-the last two, which concern leaves not drawn yet. Figures are in the README's results table,
+plan to repair it, once more on the switch pair's input-pin waveforms, and on the order in
+which the rest of the core is drawn. Each failing case below was worked through or run, and
+each stays covered by a row, a bench or a test. Figures are in the README's results table,
 from the CI run named there.
 
 .. list-table::
@@ -208,14 +208,22 @@ from the CI run named there.
        trim_span 20.08 mV at ss_cold and 19.85-20.47 mV on 3 of 8 mismatch samples, because
        the tail then matches its diode and gm1 rises.
      - serious
-     - Not built yet: the OTA and the trim DAC are still schematics with one wide device per
-       matched group. Before they are drawn, both are to be rewritten as repeated units and the
-       span re-centred for at least 21.0 mV on every mismatch sample.
-     - none yet; trim_span_mismatch (20.80 mV at ss_cold on today's schematic) holds the row
+     - The OTA and the trim DAC are now written as their drawn units (no m=), the DAC's units
+       built from the tail's own unit geometry, and the span re-centred: the DAC's unit current
+       was raised against gm1 so that the thinnest sample keeps at least 21.0 mV, 5 % over the
+       limit. The finer steps cost nothing at the held offset: th_offset's worst sample stays
+       under half its limit.
+     - rows trim_span_mismatch and trim_span_margin_mismatch (>= 21.0 mV, 8 samples, every
+       corner), th_offset (16 samples a corner); sf 1.9 V -40 C run once from
+       bench/crossings.toml with 8 samples; figures in the README from the CI run
    * - CI time breaks once a wide leaf is extracted: every finger becomes a device, and the
        split OTA took th_step from 122 to 265 CPU-s, which would put CI at 280-330 CPU-minutes.
      - serious
-     - Not built yet: only the switch pair is drawn. Each further leaf's extraction rate is to
-       be measured before its rows are written, with finger-merged netlists where it grows.
-     - none yet; CI's printed time covers the pair alone
-
+     - Measured first, leaf by leaf, with th_step at tt on one thread. The drawn hold network
+       costs little as Magic extracts it (103.8 CPU-s against 98.5 on its schematic), so it is
+       simulated as drawn. The OTA and the DAC written as units doubled the run (211 CPU-s),
+       so every run simulates them from netlists that bench/fold_units.tcl folds at build
+       time, each group of parallel units one instance with m and the group's mismatch
+       (92 CPU-s, the same held values to the microvolt).
+     - the CI run's wall and CPU time, printed by .ci/run, with the time of each bench in the
+       README

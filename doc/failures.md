@@ -166,6 +166,27 @@ was made, and are named by bench). Newest blocks first within each section.
    follows Iunit/gm1 and gm1 rose ~13 %. Fix: DAC unit L 5.5 -> 4.85 (21.06 mV). Run: trim_span
    at ss_cold.
 
+12. **Written as drawn units, the trim span fell under its limit.** With the OTA as units (tail
+   26 x 8/1, pair 22 x 10/1 a side) and the DAC as it was, trim_span read 20.08 mV at ss_cold
+   and 19.92 mV at sf, 1.9 V, -40 C. Cause: the tail now matches its bias diode, so the pair's
+   current and gm1 rise while the DAC's unit current stays; the span is Iunit/gm1. Fix: the
+   DAC's current taken from the tail's own units (below). Run: trim_span, the unit netlists.
+13. **The gain at full output swing fell under its budget as units.** 58.6 dB at ff, 1.7 V,
+   85 C and 59.9 dB at ss_hot, A0 69.9 dB. Cause: at +0.3 V the PMOS cascodes had 0.14 V across
+   them against a 0.17 V Vdsat, and the sinks sat 20-55 mV from triode. Fix: PMOS cascodes 35 x
+   7/1 (from 21), the vbnc diode 0.9/3 (from 1.2/3), the vbpc diode 1.8/1 (from 1.4/1): 61.5 dB
+   there, 62.0 dB at ss_hot. Run: ota_ac sweeps of the three sizes at the corners and crossings.
+14. **A DAC fed from one mirrored unit spread over mismatch.** One tail unit, a 1:1 nfet mirror
+   and a 16-cell diode: the span moved +/-4 % over eight samples, 20.78 mV at sf, 1.9 V, -40 C.
+   Cause: the single reference unit and its mirror carry all the spread. Fix: five of the
+   tail's own 8/1 units feed 77 equal 2/4 legs, so the unit current is 5/77 of a tail unit, a
+   ratio of counts (spread -1.1 / +2.7 %). Run: trim_span with 8 samples.
+15. **Exact unit ratios upset the common-mode balance.** cmfb_settle read 22-35 mV with 10 + 10
+   sink units, and -8 to -27 mV with 11 + 11. Cause: the single wide sinks and tail of the old
+   netlist had balanced the DAC's common-mode current by chance. Fix: 11 fixed and 10 CMFB sink
+   units a side, and six DAC legs into each folding node as fixed common-mode current:
+   -12.8 to +8.6 mV over the four corners and six crossings. Run: ota_cmfb_tran.
+
 ## Comparator, bias, clock generator
 1. **The comparator kept its last decision** (polarity_ok = 0 against +5 mV). Cause: a NAND SR
    latch hung on the StrongARM's outputs loaded them unequally with the state it held. Fix:
