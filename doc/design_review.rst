@@ -208,11 +208,12 @@ from the CI run named there.
        trim_span 20.08 mV at ss_cold and 19.85-20.47 mV on 3 of 8 mismatch samples, because
        the tail then matches its diode and gm1 rises.
      - serious
-     - The OTA and the trim DAC are now written as their drawn units (no m=), the DAC's units
-       built from the tail's own unit geometry, and the span re-centred: the DAC's unit current
-       was raised against gm1 so that the thinnest sample keeps at least 21.0 mV, 5 % over the
-       limit. The finer steps cost nothing at the held offset: th_offset's worst sample stays
-       under half its limit.
+     - The OTA and the trim DAC are now written as their drawn units (no m=). The DAC's
+       current comes from five of the tail's own 8/1 units split into 77 equal legs, so its
+       unit current is a ratio of counts to the tail's and tracks the pair's current in
+       layout; the span was re-centred to keep at least 21.0 mV, 5 % over the limit, on the
+       thinnest sample. Its steps grew (0.9 mV at tt), and th_offset's worst sample stays
+       near half its limit.
      - rows trim_span_mismatch and trim_span_margin_mismatch (>= 21.0 mV, 8 samples, every
        corner), th_offset (16 samples a corner); sf 1.9 V -40 C run once from
        bench/crossings.toml with 8 samples; figures in the README from the CI run
