@@ -441,6 +441,23 @@ is about 5 % high on both sides alike. The whole-circuit rate barely moves: th_s
 103.8 CPU-s with the network extracted against 98.5 on its schematic (one thread), so every
 run simulates Magic's extraction as it is, without folding.
 
+Drawing it cost the whole circuit 4.5 dB at tt on the OTA of commit b61e029 (th_sfdr 100.01
+against 104.55 dBc on the schematic network; 100.40 against 105.27 at reltol 1e-5, so the drop
+is not the solver's), HD3 in both. Copies of the extraction with one group of capacitors taken
+out at a time (th_sfdr at tt, build/helperC, not kept) put 2.5 dB on B's capacitance to vss,
+0.3-0.4 dB each on T to vss, B+ to B- and T+ to T-, nothing on the 5 % extra Cs, and the rest
+on the drawn fingers; the groups add as phasors. Per fF, the capacitances to vss cost 2.5 to 5
+times more than the couplings between the sides, so the cost is common-mode load, not a slower
+differential loop: the extra HD3 stays the same from 38 to 48 ns into hold, while the
+differential residue decays with a 5.5-7 ns time constant. It appears to be the level-dependent
+part of the common-mode step at the start of hold, which the switched-capacitor CMFB is still
+taking back at the read; that last step is inferred, not traced to a node. About 30 of B's
+74 fF to vss is the m2 that joins the bottom plates under the array; joining them on m3 in the
+gaps instead would also remove B+ to B-, and a copy with that much taken out read 101.26 dBc
+(+1.25 dB). That change is not drawn. With the OTA and trim DAC as their units (commit
+1ae1db2), the whole circuit reads 103.79 dBc at tt with the network extracted
+(build/lead/ths2_tt, not kept); the CI run's figures are in the README.
+
 ## Block budgets
 
 Each block was sized to the budget below. Figures are from its block bench at tt unless named.
@@ -484,11 +501,12 @@ circuits are the product's (th_sfdr then ran at reltol 1e-4). The other blocks r
 | switch_order (pair, extracted) | mcn after m9 opens, ns (>= 0.5) | 1.09 | 0.87 | 1.03 | 0.94 | 1.24 | 1.43 |
 | switch_order (pair, extracted) | bottom plate lowest, V; top plate to gate, V | -0.045; 1.906 | -0.147; 1.725 | -0.131; 1.927 | -0.097; 1.963 | -0.135; 1.938 | -0.107; 1.919 |
 | th_step (whole circuit, 0343d51) | error 40 ns into hold, mV (<= 1) | 0.0175 | 0.0654 | 0.0061 | 0.0158 | 0.0008 | 0.0232 |
-| ota_ac (OTA) | phase margin, deg (>= 60) | 72.1 | 73.8 | 69.6 | 69.4 | 70.9 | 71.3 |
-| ota_ac (OTA) | gain at +/-0.6 V, dB (budget 60) | 70.0 | 59.4 | 70.0 | 70.6 | 71.3 | 65.8 |
-| ota_ac (OTA) | GBW, MHz (budget 60) | 82.6 | 61.1 | 75.1 | 82.0 | 74.0 | 59.5 |
-| ota_cmfb_tran (CMFB) | CM error 2 us after power-up, mV (-20..20) | -3.3 | 7.0 | -7.9 | -5.1 | -13.0 | 6.3 |
-| trim_span (trim DAC) | span, mV (>= 20) | 21.06 | 27.71 | 22.04 | 20.87 | 22.50 | 27.60 |
+| ota_ac (OTA, units folded) | phase margin, deg (>= 60) | 74.8 | 76.2 | 73.0 | 73.3 | 73.9 | 74.9 |
+| ota_ac (OTA, units folded) | gain at +/-0.6 V, dB (budget 60) | 70.4 | 61.5 | 72.0 | 71.8 | 72.8 | 68.4 |
+| ota_ac (OTA, units folded) | GBW, MHz (budget 60) | 87.9 | 64.7 | 82.7 | 89.1 | 80.5 | 64.4 |
+| ota_ac (OTA, units folded) | A0, dB (budget 70) | 73.2 | 71.7 | 73.2 | 72.7 | 74.2 | 72.3 |
+| ota_cmfb_tran (CMFB, OTA and DAC units folded) | CM error 2 us after power-up, mV (-20..20) | -1.7 | 8.6 | -6.5 | -12.8 | -4.6 | 1.7 |
+| trim_span (trim DAC, units folded) | span, mV (>= 20; 21.0 project) | 22.49 | 31.39 | 23.99 | 22.11 | 24.94 | 31.51 |
 | cmp_decide (comparator) | decision, ns; polarity | 0.51; ok | 0.34; ok | 0.28; ok | 0.32; ok | 0.37; ok | 0.30; ok |
 | bias_startup (bias) | start-up, us (budget 2) | 0.58 | 0.64 | 0.79 | 0.76 | 0.76 | 1.04 |
 | clkgen_edges (clock generator) | s1 after p1e, ns; bhold after s1, ns | 0.29; 1.85 | 0.28; 1.43 | 0.29; 1.53 | 0.30; 1.55 | 0.33; 1.75 | 0.40; 1.98 |

@@ -315,6 +315,15 @@ was made, and are named by bench). Newest blocks first within each section.
    solver's error. Fix: the amplifier is reset to vocm with S4, as the OTA is, and each phase
    drives its gates through 100 ohm; the deck runs at reltol 1e-5 (1e-6 failed). Runs: copies of
    bench/hold_pedestal.spice at tt by hand.
+4. **Drawing the network cost the whole circuit 4.5 dB at tt** (th_sfdr 100.01 against 104.55
+   dBc on the schematic network, OTA of commit b61e029), HD3 in both. Cause: B's capacitance to
+   vss (72-76 fF a side: the bottom plates and the m2 that joins them under the array) adds
+   common-mode load, and the level-dependent part of the common-mode step at the start of hold
+   is still on the outputs at the read: 2.5 dB of it is B to vss, 0.3-0.4 dB each T to vss,
+   B+ to B- and T+ to T-. Not fixed in the drawing yet: joining the bottom plates on m3 in the
+   gaps is worth about 1.25 dB (an edited extraction); the OTA of commit 1ae1db2 brings the whole
+   circuit back to 103.79 dBc at tt with the network extracted. Runs: th_sfdr at tt on edited
+   copies of the extraction, one group of capacitors removed at a time.
 
 ## Model (model/)
 1. **The OTA's DC curve read the hold stage's HD3 6 dB high.** The first extraction took the
