@@ -3,6 +3,7 @@
 * Load per side: 2 pF (SAR/bench) + 0.3 pF (CMFB) + Cs 2 pF in series with 0.35 pF (OTA input and
 * top plate), beta = 2/2.35 = 0.85. Bench fixtures (not in the product netlist): an ideal CM loop
 * on cmfb (the SC CMFB has no DC solution) and a DC servo (1 GH choke) holding v(outp,outn) at vt.
+* idd_ua is the OTA's supply current with the trim DAC's.
 vdd vdd 0 {vdd}
 vocm vocm 0 {20/36*vdd}
 ibp vbp 0 10u
@@ -17,6 +18,8 @@ rsv s1 0 1
 bip inp 0 v = v(cmi) + 0.5*v(s1) + 0.5*v(ac)
 bin inn 0 v = v(cmi) - 0.5*v(s1) - 0.5*v(ac)
 x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr gaybo_ota
+* the trim DAC on the folding nodes at code 32, cal = 0, as in hold
+x3 vdd 0 fp fn vbp 0 vdd 0 0 0 0 0 gaybo_trimdac
 clp outp 0 2.3p
 cln outn 0 2.3p
 csp outp tp 2p

@@ -11,6 +11,8 @@ ibn vdd vbnr 10u
 vcmi cmi 0 dc 0.5 ac 1
 bcm cmfb 0 v = v(vbnr) + 20*((v(outp)+v(outn))/2 - v(vocm))
 x1 vdd 0 inp inn outp outn cmfb fp fn vbp vbnr gaybo_ota
+* the trim DAC on the folding nodes at code 32, cal = 0, as in hold
+x3 vdd 0 fp fn vbp 0 vdd 0 0 0 0 0 gaybo_trimdac
 csp inp outp 2p
 csn inn outn 2p
 rbp inp cmi 1g noisy=0

@@ -31,15 +31,17 @@ capacitor's own voltage and never pulls the input through the capacitor.
  ibias 10 uA -- bias -- OTA bias currents; vcmi and vocm from a res_high_po divider with MIM decoupling
 ```
 
-Files: `spice/` one block a file (`gaybo_th.spice` is the top, with the hold-stage switches
-and the FSM's bridges; `gaybo_switch_well.spice` holds the junctions of the drawn pair's
-isolated wells), `layout/` the Magic script that draws the switch pair, `rtl/` the FSM, its
-d_cosim wrapper and its benches, `model/` the real-number model, its testbenches and its
-parameter extraction, `flow/` the FSM's OpenROAD flow on sky130hd with Magic and Netgen
-checks, `bench/` the decks and command benches, `meas/` the Tcl measurements and their tests,
-`tests/cases/` the test inputs and the planted faults, `signoff/` the two sign-off
-configurations, `doc/` the datasheet, the model's long records, the review table and the
-failure notes.
+Files: `spice/` one block a file (`gaybo_th.spice` is the top, with the FSM's bridges;
+`gaybo_hold_network.spice` holds the sampling capacitors and the hold-stage switches;
+`gaybo_switch_well.spice` the junctions of the drawn pair's isolated wells; the OTA and the trim
+DAC are written as their drawn units, typed out by `gaybo_units.py`), `layout/` the Magic
+scripts that draw the switch pair and the hold network, `rtl/` the FSM, its d_cosim wrapper and
+its benches, `model/` the real-number model, its testbenches and its parameter extraction,
+`flow/` the FSM's OpenROAD flow on sky130hd with Magic and Netgen checks, `bench/` the decks,
+the command benches and the script that folds parallel units for the whole-circuit runs,
+`meas/` the Tcl measurements and their tests, `tests/cases/` the test inputs and the planted
+faults, `signoff/` the three sign-off configurations, `doc/` the datasheet, the model's long
+records, the review table and the failure notes.
 
 ## Results
 
@@ -124,7 +126,7 @@ On a fresh machine of this kind (Debian, with ngspice 45, Verilator, Magic, Tcl 
 kit in `$PDK_ROOT`), two commands do all the set-up:
 
     make         # the main job: the whole circuit at tt (th_sfdr), its SFDR, doc/plots/th_sfdr_tt.png
-    make test    # the measurement tests, then both sign-off configurations; prints signoff/pending
+    make test    # the measurement tests, then the three sign-off configurations; prints signoff/pending
 
 Runs too long for CI are make targets, with their figures in the docs:
 
@@ -137,8 +139,9 @@ Runs too long for CI are make targets, with their figures in the docs:
 | `make body-tie` | switch_sfdr and th_sfdr with the main switches' body at vss beside the product, schematic pair, at 4.84 and 24.84 MHz, tt and ss_hot, the model's switch alone beside each | doc/datasheet.md (What the body tie buys) |
 
 `make` builds the FSM's d_cosim library into `build/cosim` (Verilator through `ngspice vlnggen`),
-draws the switch pair into `build/layout` (Magic) and installs matplotlib from PyPI into
-`build/venv` for the plot. `make layout` also redraws the pair's picture. `.ci/run` installs
+draws the switch pair and the hold network into `build/layout` (Magic), folds the OTA's and the
+trim DAC's units into `build/fold` and installs matplotlib from PyPI into `build/venv` for the
+plot. `make layout` also redraws both pictures. `.ci/run` installs
 the Debian packages it uses and calls `make test`.
 
 GAYBO needs the tool `signoff` (the project's sign-off command, on PATH). Only `SIGNOFF PASS` on
