@@ -465,14 +465,14 @@ Each block was sized to the budget below. Figures are from its block bench at tt
 | block | budget | measured | run |
 |---|---|---|---|
 | switch pair | SFDR alone >= 86 dBc, Ron <= 50 ohm, gate voltage <= 1.95 V, drain-source <= 1.98 V | 95.2 dBc (94.3 on a mismatch sample at tt), 39 ohm, gate 1.932 V at ff_hot and 1.973 V at sf, 1.9 V, -40 C (over the 1.95 V budget), drain-source 1.943 V at ss_cold | switch_sfdr (extracted), th_sfdr and th_ready, CI run; the pair's Ron deck |
-| OTA | A0 >= 70 dB, >= 60 dB at +/-0.6 V; GBW >= 60 MHz; PM >= 60 deg; <= 0.5 mA | 72.2 dB, 67.9 dB; 68.6 MHz; 72 deg; 0.41 mA | ota_ac |
+| OTA (as units) | A0 >= 70 dB, >= 60 dB at +/-0.6 V; GBW >= 60 MHz; PM >= 60 deg; <= 0.5 mA | 72.6 dB, 69.1 dB (61.5 dB at ss_hot, the lowest corner); 72.3 MHz; 73.7 deg; 0.43 mA (0.48 mA with the DAC) | ota_ac at the four corners with the DAC on the folding nodes (build/lead/oac, commit 5b9c5eb); the OTA's current alone from ota_ac without the DAC |
 | OTA noise in hold | <= 140 uV | 132 uV (85 C, in the whole circuit) | th_noise |
 | CMFB | CM within 20 mV of vocm 2 us after power-up | 0.25 mV | ota_cmfb_tran |
-| trim DAC | span +/-21-26 mV, DNL <= 0.25 LSB, <= 40 uA | 24.6 mV, 0.010 LSB | trim_span |
+| trim DAC (as units) | span +/-21-26 mV, DNL <= 0.25 LSB, <= 40 uA | 27.5 mV (22.5-31.5 over the corners, over the budget's top at the hot corners), 0.234 LSB (worst of 8 samples), 50 uA (over budget) | trim_span; the current from ota_ac with and without the DAC |
 | comparator | resolves 5 mV in < 5 ns, no idle current | 0.37 ns, 5 nA idle (leakage) | cmp_decide |
 | bias | up within 2 us, <= 100 uA | 0.78 us, 45 uA (reference included) | bias_startup |
 | clock generator | S1 0.3-0.5 ns after p1e, bhold >= 1 ns after s1, <= 50 uA | 0.34 ns (0.26 at ff_hot, 0.46 at ss_hot), 1.74 ns (1.31 at ff_hot), 21.8 uA | clkgen_edges at tt, ff_hot, ss_hot, with the pair's new loads on s1, s1b and bhold |
-| hold-stage switches at ss_cold | S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm | 276, 580, 836 ohm | hold_ron at ss_cold |
+| hold-stage switches at ss_cold | S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm | 283, 580, 580, 880 ohm | hold_ron at ss_cold on the extracted hold network (build/lead/hr_ssc, commit b61e029) |
 
 The clock generator misses the lower end of its gap budget at ff_hot by 40 ps, because s1 now
 drives less gate (m9s and m6 went). The order still holds there, because S1 itself opens only
@@ -483,8 +483,21 @@ sinks, top sources and cascodes) / (that of the input pair), and the pair's gm c
 current the pair does not need is taken out of the cascode branch (top sources 70 uA, not
 110 uA), the NMOS sinks, the noisiest devices, are degenerated with res_high_po, and the
 cascodes are kept short. Currents are a 260 uA tail, 70 uA top sources, 200 uA sinks a side and
-four 10 uA bias branches, about 0.41 mA at tt. With gm ~1.36 mS per input device, the GBW is
-gm/(2 pi 2.5 pF), about 69 MHz at tt.
+four 10 uA bias branches, about 0.43 mA at tt. With gm ~1.44 mS per input device, the GBW is
+gm/(2 pi 2.5 pF), about 72 MHz at tt.
+
+The OTA and the trim DAC are written as the units they will be drawn with, one instance line a
+unit (spice/gaybo_units.py types both out): every PMOS source is a count of the 8/1 ibp diode
+(tail 26, top sources 7 a side), the pair 22 x 10/1 lvt a side, the sinks 11 fixed and 10
+CMFB units of 8.8/3 a side, the NMOS cascodes 10 x 7.3/1 and the PMOS cascodes 35 x 7/1 lvt a
+side. The DAC's current comes from five of the tail's own 8/1 units split into 77 equal 2/4
+legs, so its unit current is 5/77 of a tail unit (0.63 uA at tt), a ratio of counts that
+follows the pair's current in layout; the bits take 2^k legs, one leg is fixed, one serves
+calibration, and six legs into each folding node balance the sinks' common-mode current. The
+span is then Iunit/gm1 with Iunit proportional to the pair's current, so it follows the pair's
+1/(gm/Id): 22.5 mV at ss_cold, 27.5 at tt, 31.5 at ff_hot. Every run simulates both blocks
+folded (bench/fold_units.tcl): each group of parallel units one instance with m and the
+group's mismatch, 92 CPU-s for th_step at tt against 211 as units, with the same held values.
 
 ## Crossings
 
