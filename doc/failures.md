@@ -127,6 +127,13 @@ was made, and are named by bench). Newest blocks first within each section.
    1.939 V with 2/4. Not adopted yet: it was run on the schematic pair only, and the drawn pair,
    th_ready and the 1.9 V, -40 C rows have not been run with it. Runs: copies of switch_sfdr,
    model/extract_pedestal.spice and th_sfdr, schematic pair.
+21. **mkq and m8 overstressed at ss, 1.9 V, -40 C.** th_sfdr read 2.0187 V and th_ready
+   2.0168 V (limit 1.98) from the top plate to the gate as S1 closes, on mkqp's gate-source and
+   m8p's drain-source, the same turn-on overstress that reads 1.973 V at sf there. Found once
+   the rows at 1.9 V, -40 C were run at ss as well as at tt and ff. Cause, as far as read: with
+   slow pfets and the largest boost, m8 charges the gate from the top plate slower than the
+   plate rises. Not fixed; the four rows are listed in signoff/pending. Runs: th_sfdr and
+   th_ready at ss_cold with vdd 1.9 V, -40 C, commit 5b9c5eb.
 
 ## OTA, CMFB, trim DAC
 1. **vbp sat at 1.8 V.** Cause: the pin ibp and the net vbp were separate nets. Fix: joined
