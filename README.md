@@ -45,80 +45,113 @@ records, the review table and the failure notes.
 
 ## Results
 
-Figures from the CI run of commit b08a8fd on a clean clone (2026-12-25, `.ci/run`, 8 cores):
-`signoff run signoff/gaybo.toml` and `signoff run signoff/gaybo_switch_pair.toml` through
-`make test`. The switch pair is drawn and simulated as Magic's C-only extraction (extracted),
-with its well junctions beside it as a schematic; every other block is a transistor-level
-schematic, and the FSM runs in d_cosim. The model's figures are the real-number model's, from
-parameters that its block runs extract at the same corner. The verdict of the two runs is the
-sign-off, not this table.
+Figures from the CI run of commit e3dc412 on a clean clone (2026-12-26, `.ci/run`, 8 cores):
+`signoff run` of signoff/gaybo.toml, signoff/gaybo_switch_pair.toml and
+signoff/gaybo_hold_network.toml through `make test`. Views: "extracted" is Magic's C-only
+extraction of a drawn leaf; "extracted leaves" means the whole circuit with the switch pair (its well
+junctions beside it as a schematic) and the hold network extracted, the OTA and the trim DAC
+written as their drawn units and simulated folded (`make fold`), and every other block a
+transistor-level schematic, with the FSM in d_cosim; "units, folded" is a block bench of the
+OTA or the DAC so. The model's figures are the real-number model's, from parameters that its
+block runs extract at the same corner. The verdicts of the three runs are the sign-off, not
+this table.
 
 | row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | view | status |
 |---|---|---|---|---|---|---|---|---|
 | switch_sfdr | SFDR of the pair alone, 2 pF a side (switch_sfdr) | >= 72 dBc | 95.21 | 109.46 | 99.12 | 96.03 | extracted | met |
-| th_sfdr | whole-circuit SFDR, held output (th_sfdr) | >= 62 dBc | 103.86 | 104.38 | 84.96 | 95.22 | extracted pair | met |
-| th_sfdr_tt | the same at tt alone | >= 62 dBc | 103.86 | | | | extracted pair | met |
-| vgs_max | largest gate-source or gate-drain, sampling path (th_sfdr) | <= 1.98 V | 1.840 | 1.924 | 1.758 | 1.933 | extracted pair | met |
-| th_settle | error 40 ns into hold after a full-scale step (th_step) | <= 1.0 mV | 0.008 | 0.012 | 0.058 | 0.013 | extracted pair | met |
-| th_offset | held offset after trim, worst of 16 mismatch samples (th_offset) | <= 1.5 mV | 0.575 | 0.397 | 0.632 | 0.580 | extracted pair | met |
-| th_offset_pre | held offset at code 32, worst of 16 (th_offset) | printed | 4.32 | 3.80 | 4.47 | 4.70 | extracted pair | printed (stretch) |
-| trim_span | trim span, input-referred, smaller side (trim_span) | >= 20 mV | 24.63 | 21.06 | 26.45 | 27.60 | schematic | met |
-| th_ready | ready after reset release, power-up included (th_ready) | <= 10 us | 7.40 | 7.40 | 7.40 | 7.40 | extracted pair | met |
-| no_early_valid | samples flagged valid before calibration ends (th_ready) | <= 0 | 0 | 0 | 0 | 0 | extracted pair | met |
+| th_sfdr | whole-circuit SFDR, held output (th_sfdr) | >= 62 dBc | 103.79 | 100.05 | 85.60 | 97.37 | extracted leaves | met |
+| th_sfdr_tt | the same at tt alone | >= 62 dBc | 103.79 | | | | extracted leaves | met |
+| vgs_max | largest gate-source or gate-drain, sampling path (th_sfdr) | <= 1.98 V | 1.840 | 1.925 | 1.759 | 1.932 | extracted leaves | met |
+| th_settle | error 40 ns into hold after a full-scale step (th_step) | <= 1.0 mV | 0.001 | 0.033 | 0.044 | 0.008 | extracted leaves | met |
+| th_offset | held offset after trim, worst of 16 mismatch samples (th_offset) | <= 1.5 mV | 0.622 | 0.458 | 0.710 | 0.757 | extracted leaves | met |
+| th_offset_pre | held offset at code 32, worst of 16 (th_offset) | printed | 3.25 | 3.01 | 3.25 | 3.48 | extracted leaves | printed (stretch) |
+| trim_span | trim span, input-referred, smaller side (trim_span) | >= 20 mV | 27.52 | 22.49 | 29.87 | 31.51 | units, folded | met |
+| th_ready | ready after reset release, power-up included (th_ready) | <= 10 us | 7.40 | 7.40 | 7.40 | 7.40 | extracted leaves | met |
+| no_early_valid | samples flagged valid before calibration ends (th_ready) | <= 0 | 0 | 0 | 0 | 0 | extracted leaves | met |
 | no_wrap | trim code wraps, the FSM's bench around the model, three random starts (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
-| th_noise | output noise in hold, sampled kT/C plus OTA, at 85 C (th_noise) | <= 180 uV | 148.4 | 143.7 | 143.7 | 155.1 | schematic | met |
-| th_idd | supply current at 10 MS/s, reference included (th_supply) | <= 1.1 mA | 0.493 | | | | extracted pair | met |
-| hold_pm | phase margin of the hold loop (ota_ac) | >= 60 deg | 72.2 | 69.1 | 72.3 | 73.8 | schematic | met |
-| cmfb_settle | output CM against vocm 2 us after power-up (ota_cmfb_tran) | -20 .. 20 mV | 0.25 | -0.12 | 10.68 | 0.10 | schematic | met |
+| th_noise | output noise in hold, sampled kT/C plus OTA, at 85 C (th_noise) | <= 180 uV | 144.3 | 140.2 | 140.2 | 150.8 | extracted leaves | met |
+| th_idd | supply current at 10 MS/s, reference included (th_supply) | <= 1.1 mA | 0.530 | | | | extracted leaves | met |
+| hold_pm | phase margin of the hold loop, DAC on the folding nodes (ota_ac) | >= 60 deg | 73.7 | 71.0 | 73.9 | 74.9 | units, folded | met |
+| cmfb_settle | output CM against vocm 2 us after power-up (ota_cmfb_tran) | -20 .. 20 mV | -0.24 | -1.39 | 6.26 | -1.55 | units, folded | met |
 | fsm_bench | failures in the FSM's bench around the model (fsm) | <= 0 | 0 (no corner) | | | | logic | met |
-| model_match | \|model SFDR - whole-circuit SFDR\| at 4.84 MHz full scale (model) | <= 3 dB | 0.12 | 2.62 | 0.94 | 0.24 | model against extracted pair | met |
-| model_sfdr | model SFDR at tt, stretch (model) | >= 70 dBc | 104.7 | | | | model | met |
+| model_match | \|model SFDR - whole-circuit SFDR\| at 4.84 MHz full scale (model) | <= 3 dB | 0.88 | 1.87 | 0.13 | 0.20 | model against extracted leaves | met |
+| model_sfdr | model SFDR at tt, stretch (model) | >= 70 dBc | 104.77 | | | | model | met |
 | fsm_reset | unknown outputs in the reset test, RTL and gate level, Icarus (fsm_reset) | <= 0 | 0 (no corner) | | | | logic | met |
 | fsm_routed | DRC, Magic DRC, antenna, unrouted and LVS violations of the routed FSM (fsm_flow) | <= 0 | 0 (no corner) | | | | logic, sky130hd | met |
 | fsm_slack_slow | worst slack at ss_100C_1v60, 5% derate (fsm_flow) | >= 0 ns | 0.831 | | | | logic, routed | met |
 | fsm_slack_fast | worst slack at ff_n40C_1v95, 5% derate (fsm_flow) | >= 0 ns | 0.226 | | | | logic, routed | met |
 
-Rows of the project's own, in signoff/gaybo.toml:
+Rows of the project's own, in signoff/gaybo.toml and signoff/gaybo_hold_network.toml:
 
-| row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | view |
-|---|---|---|---|---|---|---|---|
-| switch_sfdr_budget | the pair's share of the SFDR budget (switch_sfdr) | >= 86 dBc | 95.21 | 109.46 | 99.12 | 96.03 | extracted |
-| switch_sfdr_budget_mismatch | the same, worst of 8 mismatch samples (switch_sfdr) | >= 86 dBc | 94.27 | 99.49 | 97.34 | 94.90 | extracted |
-| mcn_after_m9 | bottom-plate pull-down's gate up after the bottom-plate tie m9 opens, least of 10 turn-offs (switch_order) | >= 0.5 ns | 1.15 | 1.76 | 1.74 | 0.77 | extracted |
-| vds_max | largest drain-source, sampling path (th_sfdr) | <= 1.98 V | 1.873 | 1.943 | 1.931 | 1.921 | extracted pair |
-| vds_max_cal | the same through power-up and calibration (th_ready) | <= 1.98 V | 1.872 | 1.943 | 1.931 | 1.922 | extracted pair |
-| vds_max_1v9_cold | vds_max at 1.9 V, -40 C (th_sfdr) | <= 1.98 V | 1.952 | | | 1.932 (ff) | extracted pair |
-| vds_max_cal_1v9_cold | vds_max_cal at 1.9 V, -40 C (th_ready) | <= 1.98 V | 1.958 | | | 1.936 (ff) | extracted pair |
-| first_valid | first 8 valid samples against a sine fitted to the next 32, full-scale input through calibration (th_ready) | <= 1.0 mV | 0.051 | 0.089 | 0.090 | 0.030 | extracted pair |
-| th_trim_powerup | held offset after calibrating from power-up, +/-10 mV OTA offset inserted (th_ready_trim) | <= 1.5 mV | 0.402 | 0.131 | 0.241 | 0.328 | extracted pair |
-| vgs_max_cal | largest gate-source or gate-drain through power-up and calibration (th_ready) | <= 1.98 V | 1.844 | 1.923 | 1.758 | 1.933 | extracted pair |
-| vgs_max_1v9_cold | vgs_max at 1.9 V, -40 C (th_sfdr) | <= 1.98 V | 1.952 | | | 1.932 (ff) | extracted pair |
-| vgs_max_cal_1v9_cold | vgs_max_cal at 1.9 V, -40 C (th_ready) | <= 1.98 V | 1.958 | | | 1.936 (ff) | extracted pair |
-| switch_sfdr_mismatch | switch_sfdr, worst of 8 mismatch samples (switch_sfdr) | >= 72 dBc | 94.27 | 99.49 | 97.34 | 94.90 | extracted |
-| th_sfdr_mismatch | th_sfdr, worst of 4 mismatch samples (th_sfdr) | >= 62 dBc | 98.92 | | | | extracted pair |
-| trim_span_mismatch | trim_span, worst of 8 mismatch samples (trim_span) | >= 20 mV | 24.34 | 20.80 | 26.17 | 27.29 | schematic |
-| model_switch_match | \|model's switch alone - switch_sfdr\|, 2 pF a side (model) | <= 3 dB | 0.36 | 2.54 | 0.30 | 0.92 | model against extracted pair |
-| model_s1_pedestal | model's whole-circuit SFDR moved by zeroing S1's pedestal (model) | <= 0.1 dB | 0.00 | 0.00 | 0.00 | 0.00 | model |
-| model_hold_check | \|HD3 of the hold curve, block run - in place\| (model) | <= 1.5 dB | 0.01 | 0.37 | 0.04 | 0.05 | schematic, extracted pair |
+| row | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot | view | status |
+|---|---|---|---|---|---|---|---|---|
+| hold_pedestal_nl | the hold network alone between ideal parts: held error's largest distance from its straight line over 13 DC levels (hold_pedestal) | <= -90 dBc | -167.6 | -167.7 | -168.3 | -159.1 | extracted | met |
+| switch_sfdr_budget | the pair's share of the SFDR budget (switch_sfdr) | >= 86 dBc | 95.21 | 109.46 | 99.12 | 96.03 | extracted | met |
+| switch_sfdr_budget_mismatch | the same, worst of 8 mismatch samples (switch_sfdr) | >= 86 dBc | 94.27 | 99.49 | 97.34 | 94.90 | extracted | met |
+| mcn_after_m9 | bottom-plate pull-down's gate up after the bottom-plate tie m9 opens, least of 10 turn-offs (switch_order) | >= 0.5 ns | 1.15 | 1.76 | 1.74 | 0.77 | extracted | met |
+| vds_max | largest drain-source, sampling path (th_sfdr) | <= 1.98 V | 1.873 | 1.943 | 1.932 | 1.921 | extracted leaves | met |
+| vds_max_cal | the same through power-up and calibration (th_ready) | <= 1.98 V | 1.873 | 1.943 | 1.932 | 1.922 | extracted leaves | met |
+| vgs_max_1v9_cold | vgs_max at 1.9 V, -40 C (th_sfdr) | <= 1.98 V | 1.952 | **2.019** (ss) | | 1.932 (ff) | extracted leaves | pending (ss) |
+| vgs_max_cal_1v9_cold | vgs_max_cal at 1.9 V, -40 C (th_ready) | <= 1.98 V | 1.957 | **2.017** (ss) | | 1.935 (ff) | extracted leaves | pending (ss) |
+| vds_max_1v9_cold | vds_max at 1.9 V, -40 C (th_sfdr) | <= 1.98 V | 1.952 | **2.019** (ss) | | 1.932 (ff) | extracted leaves | pending (ss) |
+| vds_max_cal_1v9_cold | vds_max_cal at 1.9 V, -40 C (th_ready) | <= 1.98 V | 1.957 | **2.017** (ss) | | 1.935 (ff) | extracted leaves | pending (ss) |
+| first_valid | first 8 valid samples against a sine fitted to the next 32, full-scale input through calibration (th_ready) | <= 1.0 mV | 0.054 | 0.096 | 0.096 | 0.033 | extracted leaves | met |
+| th_trim_powerup | held offset after calibrating from power-up, +/-10 mV OTA offset inserted (th_ready_trim) | <= 1.5 mV | 0.419 | 0.047 | 0.609 | 0.194 | extracted leaves | met |
+| vgs_max_cal | largest gate-source or gate-drain through power-up and calibration (th_ready) | <= 1.98 V | 1.843 | 1.925 | 1.759 | 1.932 | extracted leaves | met |
+| switch_sfdr_mismatch | switch_sfdr, worst of 8 mismatch samples (switch_sfdr) | >= 72 dBc | 94.27 | 99.49 | 97.34 | 94.90 | extracted | met |
+| th_sfdr_mismatch | th_sfdr, worst of 4 mismatch samples (th_sfdr) | >= 62 dBc | 100.85 | | | | extracted leaves | met |
+| trim_span_mismatch | trim_span, worst of 8 mismatch samples (trim_span) | >= 20 mV | 27.15 | 22.15 | 29.51 | 31.11 | units, folded | met |
+| trim_span_margin_mismatch | the same against 5 % over the limit | >= 21.0 mV | 27.15 | 22.15 | 29.51 | 31.11 | units, folded | met |
+| model_switch_match | \|model's switch alone - switch_sfdr\|, 2 pF a side (model) | <= 3 dB | 0.36 | 2.54 | 0.30 | 0.92 | model against extracted pair | met |
+| model_s1_pedestal | model's whole-circuit SFDR moved by zeroing S1's pedestal (model) | <= 0.1 dB | 0.00 | 0.00 | 0.00 | 0.00 | model | met |
+| model_hold_check | \|HD3 of the hold curve, block run - in place\| (model) | <= 1.5 dB | 0.10 | 0.16 | 0.03 | 0.07 | extracted leaves | met |
+
+The rows at 1.9 V, -40 C run at tt, ff and ss processes (the ss column above is ss at 1.9 V,
+-40 C with high passives). At ss the gate of S1 lags its boost capacitor's top plate as S1
+closes, and mkq's gate-source and m8's drain-source reach 2.017-2.019 V; the four rows stand in
+`signoff/pending` with those figures, no fix tried yet (doc/failures.md, switch pair, entry 21).
 
 The drawn pair's own configuration signs off with zero DRC errors, an LVS match (46 devices),
 an area of 3616 um2 (70.9 x 50.2 um) and two planted faults caught (a via left out of the
-drawing, caught by LVS; the well junctions reversed, caught by switch_sfdr). The whole
-circuit's configuration catches two more: the OTA's NMOS cascodes drawn at L = 3 um (hold_pm)
-and the FSM's ota_rst left out of trials 2 to 6 (fsm_bench). Three open items, none of them
-a row of the specification, are in `signoff/pending`, which `make test` prints: a tool limit of
-the kit's well diode, the sampling path's gate-bulk and junction voltages, which no bench
-measures yet, and the bottom plate's dip at S1's turn-on. The datasheet is
-`doc/datasheet.md` and the model's long records are in `doc/model_records.md`. The review
-table, with each failing case, its fix and the run that covers it, is `doc/design_review.rst`.
-Design failures met on the way are in `doc/failures.md`.
+drawing, caught by LVS; the well junctions reversed, caught by switch_sfdr). The hold network's
+signs off with zero DRC errors, an LVS match (25 devices, its 28 dummies shorted), an area of
+11346 um2 (120.0 x 93.6 um) and one planted fault caught (the dummies' shorting sheet left out,
+caught by LVS). The whole circuit's configuration catches two more: the OTA's NMOS cascode
+units drawn at L = 3 um (hold_pm, 51.7 to 56.6 degrees) and the FSM's ota_rst left out of
+trials 2 to 6 (fsm_bench). `signoff/pending`, which `make test` prints, holds the four rows
+above and three open items that are no row of the specification: a tool limit of the kit's
+well diode, the sampling path's gate-bulk and junction voltages, which no bench measures yet,
+and the bottom plate's dip at S1's turn-on. The datasheet is `doc/datasheet.md` and the model's
+long records are in `doc/model_records.md`. The review table, with each failing case, its fix
+and the run that covers it, is `doc/design_review.rst`. Design failures met on the way are in
+`doc/failures.md`.
 
-The CI run took 26.4 minutes of wall time and 196.3 CPU-minutes for `make test` on 8 cores;
-`.ci/run` prints both. Both signoff/gaybo_switch_pair.toml and signoff/gaybo.toml ended
-SIGNOFF PASS. A second clean-clone run, of commit a748296 (after b08a8fd only docs, comments
-and signoff/pending changed), also ended SIGNOFF PASS and took 27.1 minutes and 202.0
-CPU-minutes, 2 over the 200 CPU-minute budget: CI sits at the edge of that budget. `signoff run
---release` was not run on either commit.
+The CI run took 24.8 minutes of wall time and 187.0 CPU-minutes for `make test` on 8 cores
+(`.ci/run` prints both). signoff/gaybo_switch_pair.toml and signoff/gaybo_hold_network.toml
+ended SIGNOFF PASS, signoff/gaybo.toml SIGNOFF OPEN (every failure is on `signoff/pending`:
+the four rows at ss, 1.9 V, -40 C). `signoff run --release` was not run. An earlier clean-clone
+run of commit 1ae1db2, before those rows also ran at ss and before ota_ac carried the DAC, ended
+SIGNOFF PASS for all three in 24.3 minutes and 178.5 CPU-minutes.
+
+Where the CI time goes, per bench, from the run folders of the CI run (each run's first file to
+its last, one ngspice thread a run; the sum, 184.6 minutes, sits within the 187.0 CPU-minutes
+that `make test` used):
+
+| bench | runs | minutes | what a run is |
+|---|---|---|---|
+| model | 4 | 58.2 | block-run extraction, the model's records, its own whole-circuit th_sfdr at reltol 1e-5, the pair alone and the hold curve in place |
+| th_offset | 64 | 40.8 | 16 mismatch samples a corner, calibration and fixed-code runs |
+| th_sfdr | 11 | 29.5 | four corners, four mismatch samples at tt, 1.9 V, -40 C at tt, ss and ff |
+| th_ready | 7 | 18.2 | four corners and 1.9 V, -40 C at tt, ss and ff |
+| switch_sfdr | 40 | 14.4 | four corners and 8 mismatch samples each; four more in the pair's configuration |
+| th_ready_trim | 4 | 7.1 | power-up calibration with +/-10 mV inserted |
+| th_step | 4 | 5.9 | full-scale step |
+| switch_order, fsm_flow, trim_span, ota_cmfb_tran, th_supply, hold_pedestal, fsm, th_noise, ota_ac, fsm_reset | 60 | 10.5 | block benches, the logic and the hold network alone |
+
+What drawing and units cost a whole-circuit run, th_step at tt on one thread: 98.5 CPU-s with
+the hold network as its schematic, 103.8 with it extracted; with the OTA and the DAC written as
+units, 211 CPU-s simulated as they are and 92 folded, with the same held values
+(doc/datasheet.md, The drawn hold network; doc/design_review.rst).
 
 ## Use
 
