@@ -106,34 +106,39 @@ samples of a full-scale sine lie within 0.09 mV of a sine fitted to the next 32 
 ## Key parameters
 
 Min, typical (tt) and max over the four corners of the specification, from the CI run of
-commit b08a8fd named in the README. "Extracted pair" means the switch pair as Magic's C-only
-extraction with every other block as a schematic.
+commit e3dc412 named in the README. "Extracted leaves" means the switch pair and the hold
+network as Magic's C-only extractions, the OTA and the trim DAC as their drawn units simulated
+folded, every other block a schematic; "units, folded" a block bench of the OTA or the DAC so.
 
 | parameter | min | typ | max | limit | view, bench |
 |---|---|---|---|---|---|
-| SFDR, whole circuit, 4.84 MHz full scale | 84.96 dBc (ss_hot) | 103.86 dBc | 104.38 dBc | >= 62 dBc | extracted pair, th_sfdr |
+| SFDR, whole circuit, 4.84 MHz full scale | 85.60 dBc (ss_hot) | 103.79 dBc | 103.79 dBc | >= 62 dBc | extracted leaves, th_sfdr |
+| SFDR, whole circuit, 4 mismatch samples at tt | 100.85 dBc | | 104.80 dBc | >= 62 dBc | extracted leaves, th_sfdr |
 | SFDR, switch pair alone, 2 pF a side | 95.21 dBc (tt) | 95.21 dBc | 109.46 dBc | >= 72 dBc (86 dBc, project) | extracted, switch_sfdr |
 | SFDR, switch pair alone, 8 mismatch samples a corner | 94.27 dBc (tt) | | 112.0 dBc | >= 72 dBc (86 dBc, project) | extracted, switch_sfdr |
-| settling error 40 ns into hold, full-scale step | 0.008 mV | 0.008 mV | 0.058 mV (ss_hot) | <= 1 mV | extracted pair, th_step |
-| held offset after trim, 16 mismatch samples a corner | 0.006 mV | | 0.632 mV (ss_hot) | <= 1.5 mV | extracted pair, th_offset |
-| held offset before trim, same samples | 0.047 mV | | 4.70 mV | printed | extracted pair, th_offset |
-| first 8 valid samples after calibration | 0.030 mV | 0.051 mV | 0.090 mV (ss_hot) | <= 1 mV (project) | extracted pair, th_ready |
-| trim span, input-referred, smaller side | 21.06 mV (ss_cold) | 24.63 mV | 27.60 mV | >= 20 mV | schematic, trim_span |
-| ready after reset release | 7.40 us | 7.40 us | 7.40 us | <= 10 us | extracted pair, th_ready |
-| output noise in hold at 85 C (estimate from .noise) | 143.7 uV | 148.4 uV | 155.1 uV (ff_hot) | <= 180 uV | schematic, th_noise |
-| supply current at 10 MS/s | | 0.493 mA | | <= 1.1 mA | extracted pair, th_supply |
-| largest gate voltage, sampling path | 1.758 V | 1.844 V | 1.933 V (ff_hot) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
-| largest gate voltage at 1.9 V, -40 C | | 1.958 V | 1.973 V (sf, crossing) | <= 1.98 V | extracted pair, th_sfdr and th_ready |
-| largest drain-source voltage, sampling path | 1.873 V | 1.874 V | 1.943 V (ss_cold) | <= 1.98 V (project) | extracted pair, th_sfdr and th_ready |
-| largest drain-source voltage at 1.9 V, -40 C | | 1.958 V | 1.973 V (sf, crossing) | <= 1.98 V (project) | extracted pair, th_sfdr and th_ready |
+| hold network alone, nonlinear part of the held error | | -167.6 dB of full scale | -159.1 dB (ff_hot) | <= -90 dB (project) | extracted, hold_pedestal |
+| settling error 40 ns into hold, full-scale step | 0.001 mV | 0.001 mV | 0.044 mV (ss_hot) | <= 1 mV | extracted leaves, th_step |
+| held offset after trim, 16 mismatch samples a corner | 0.003 mV | | 0.757 mV (ff_hot) | <= 1.5 mV | extracted leaves, th_offset |
+| held offset before trim, same samples | 0.002 mV | | 3.48 mV | printed | extracted leaves, th_offset |
+| first 8 valid samples after calibration | 0.033 mV | 0.054 mV | 0.096 mV (ss_hot) | <= 1 mV (project) | extracted leaves, th_ready |
+| trim span, input-referred, smaller side | 22.49 mV (ss_cold) | 27.52 mV | 31.51 mV | >= 20 mV | units, folded, trim_span |
+| trim span, 8 mismatch samples a corner | 22.15 mV (ss_cold) | | 32.12 mV | >= 20 mV (21.0 mV, project) | units, folded, trim_span |
+| ready after reset release | 7.40 us | 7.40 us | 7.40 us | <= 10 us | extracted leaves, th_ready |
+| output noise in hold at 85 C (estimate from .noise) | 140.2 uV | 144.3 uV | 150.8 uV (ff_hot) | <= 180 uV | extracted leaves, th_noise |
+| supply current at 10 MS/s | | 0.530 mA | | <= 1.1 mA | extracted leaves, th_supply |
+| largest gate voltage, sampling path | 1.759 V | 1.843 V | 1.932 V (ff_hot) | <= 1.98 V | extracted leaves, th_sfdr and th_ready |
+| largest gate voltage at 1.9 V, -40 C | 1.932 V (ff) | 1.957 V | 2.019 V (ss, pending) | <= 1.98 V | extracted leaves, th_sfdr and th_ready |
+| largest drain-source voltage, sampling path | 1.873 V | 1.873 V | 1.943 V (ss_cold) | <= 1.98 V (project) | extracted leaves, th_sfdr and th_ready |
+| largest drain-source voltage at 1.9 V, -40 C | 1.932 V (ff) | 1.957 V | 2.019 V (ss, pending) | <= 1.98 V (project) | extracted leaves, th_sfdr and th_ready |
 | mcn on after m9 opens, least of 10 turn-offs | 0.77 ns (ff_hot) | 1.15 ns | 1.76 ns | >= 0.5 ns (project) | extracted pair, switch_order |
-| hold-loop phase margin | 69.1 deg (ss_cold) | 72.2 deg | 73.8 deg | >= 60 deg | schematic, ota_ac |
-| model SFDR against the whole circuit's, same stimulus | 0.12 dB | 0.12 dB | 2.62 dB (ss_cold) | <= 3 dB | model against extracted pair, model |
+| hold-loop phase margin, DAC on the folding nodes | 71.0 deg (ss_cold) | 73.7 deg | 74.9 deg | >= 60 deg | units, folded, ota_ac |
+| model SFDR against the whole circuit's, same stimulus | 0.13 dB | 0.88 dB | 1.87 dB (ss_cold) | <= 3 dB | model against extracted leaves, model |
 | model's switch alone against the pair alone, 2 pF a side | 0.30 dB | 0.36 dB | 2.54 dB (ss_cold) | <= 3 dB (project) | model against extracted pair, model |
-| hold curve's HD3, block run against in place | 0.01 dB | 0.01 dB | 0.37 dB (ss_cold) | <= 1.5 dB (project) | schematic and extracted pair, model |
-| model SFDR at tt | | 104.7 dBc | | >= 70 dBc (stretch) | model, model |
+| hold curve's HD3, block run against in place | 0.03 dB | 0.10 dB | 0.16 dB (ss_cold) | <= 1.5 dB (project) | extracted leaves, model |
+| model SFDR at tt | | 104.77 dBc | | >= 70 dBc (stretch) | model, model |
 | FSM slack, 5% derate | 0.226 ns (fast) | | 0.831 ns (slow) | >= 0 ns | routed, fsm_flow |
 | switch pair area | | 3616 um2 | | | drawn, 70.9 x 50.2 um |
+| hold network area | | 11346 um2 | | | drawn, 120.0 x 93.6 um |
 
 ## Model
 
@@ -339,12 +344,15 @@ and th_sfdr unmoved. It is not in the product yet: the drawn pair, th_ready and 
 ### Faults
 
 A slip in the OTA is caught and moves the model's figure as well. The planted fault
-circuit_ota_cascode_length draws the NMOS cascodes at L = 3 um. In CI's fault run of commit
-b08a8fd it fails hold_pm at 51.0 (ss_cold) to 55.4 degrees (ff_hot). On a patched
+circuit_ota_cascode_length draws the twenty NMOS cascode units at L = 3 um. In CI's fault run
+of commit e3dc412 (units folded, DAC on the folding nodes) it fails hold_pm at 51.7 to 56.6
+degrees over the four corners. On a patched
 copy of commit fb21d56 at tt (its netlists and its model's whole-circuit path are those of
 0343d51), the whole circuit's SFDR falls to 80.04 dBc and the model, with its curve from the
-block run, follows to 79.70 dBc (`signoff sim signoff/gaybo.toml model --corner tt`). CI's
-fault run catches the fault through hold_pm.
+block run, follows to 79.70 dBc (`signoff sim signoff/gaybo.toml model --corner tt`); that
+copy was not run again on the OTA as units. CI's fault run catches the fault through hold_pm.
+A slip in drawing the hold network is caught by LVS (layout_hold_dummy_floating, in the hold
+network's configuration).
 
 ## Logic
 
@@ -504,8 +512,12 @@ group's mismatch, 92 CPU-s for th_step at tt against 211 as units, with the same
 The four corners of the specification leave out some crossings of its ranges. Each block's
 shortest bench was run once at six of them with `signoff sim bench/crossings.toml BENCH
 --corner C`, on the extracted pair where a bench holds it and on the schematic otherwise. The
-pair's benches, the clock generator's and the whole circuit's ran on commit 7b1d777, whose
-circuits are the product's (th_sfdr then ran at reltol 1e-4). The other blocks ran on commit
+pair's benches, the clock generator's and the whole circuit's ran on commit 7b1d777 (th_sfdr
+then ran at reltol 1e-4), with the OTA and the DAC of that time and the hold network as a
+schematic; they were not run again. The OTA's, the CMFB's and the DAC's benches ran with the OTA
+and the DAC as their units, folded (the netlists of commit 1ae1db2), ota_ac still without the
+DAC on the folding nodes: with it, as at the four corners in CI, the phase margin reads 1.5 to
+2 degrees lower and the gain about 0.5 dB lower. The comparator and the bias ran on commit
 0343d51 and have not changed since.
 
 | bench (block) | figure | ss 1.7 V -40 C, RC low | ff 1.7 V 85 C | ff 1.9 V -40 C | sf 1.9 V -40 C | fs 1.9 V -40 C | ff 1.9 V 85 C, RC high |
@@ -527,28 +539,35 @@ circuits are the product's (th_sfdr then ran at reltol 1e-4). The other blocks r
 | th_sfdr, th_ready (drain-source) | vds_max, V (<= 1.98) | | | 1.932, 1.936 | 1.964, 1.973 | 1.960, 1.960 | |
 | th_sfdr, th_ready (whole circuit) | SFDR, dBc (>= 62); first valid, mV (<= 1) | | | | 98.93; 0.036 | 108.41; 0.045 | |
 
-Every row that these benches judge holds at these crossings. The tightest is the gate-source
-and drain-source voltage at sf, 1.9 V, -40 C: 1.973 V in th_ready, set by mkq and m8 as S1
-closes, 7 mV under the limit. The ff figures at 1.9 V, -40 C are from the CI run, where the
-point is kept as the rows vgs_max_1v9_cold, vgs_max_cal_1v9_cold, vds_max_1v9_cold and
-vds_max_cal_1v9_cold at tt and ff. th_offset ran at none of the crossings. Two block budgets
-are missed, and no row follows them: the OTA's gain at full output swing at ff, 1.7 V, 85 C
-(59.4 dB against a 60 dB budget) and its GBW at ff, 1.9 V, 85 C with high passives (59.5 MHz
-against 60 MHz). The trim span is tightest at sf, 1.9 V, -40 C: over eight mismatch samples it
-read 20.61-21.06 mV (`--samples 8`, commit 0343d51).
+Every row that these benches judge holds at these six crossings. The tightest is the
+gate-source and drain-source voltage at sf, 1.9 V, -40 C: 1.973 V in th_ready, set by mkq and
+m8 as S1 closes, 7 mV under the limit. The same point at ss, 1.9 V, -40 C (high passives), which
+CI now runs as a corner of the rows vgs_max_1v9_cold, vgs_max_cal_1v9_cold, vds_max_1v9_cold and
+vds_max_cal_1v9_cold beside tt and ff, misses the limit: 2.019 V in th_sfdr and 2.017 V in
+th_ready (CI run of e3dc412, listed in signoff/pending). th_offset ran at none of the
+crossings. The OTA's block budgets now hold at all six: its gain at full output swing is lowest
+at ff, 1.7 V, 85 C (61.5 dB against 60) and its GBW at ff, 1.9 V, 85 C with high passives
+(64.4 MHz against 60); both missed before the OTA was written as units. The trim span is
+tightest at sf, 1.9 V, -40 C: over eight mismatch samples it read 21.78-22.62 mV folded
+(`--samples 8`, netlists of commit 1ae1db2), 21.63-22.50 mV with the units simulated one by one.
 
 ## Mismatch
 
 Mismatch runs use fixed seeds (`--samples N` runs seeds 1..N). th_offset draws 16 samples at
-each corner, switch_sfdr and trim_span 8, th_sfdr 4 at tt.
+each corner, switch_sfdr and trim_span 8, th_sfdr 4 at tt. In the folded OTA and DAC each group
+of parallel units draws its mismatch once, with the group's area, which gives the same spread
+as its units drawn one by one but not the same value for a given seed: over 8 samples the
+folded trim span's smallest sample read 0.15-0.16 mV above the units' at each corner (runs of the unit and folded
+netlists under build/, not kept).
 
 | row | samples | tt | ss_cold | ss_hot | ff_hot | run |
 |---|---|---|---|---|---|---|
-| th_offset (after trim) | 16 a corner | 0.010-0.575 mV | 0.006-0.397 mV | 0.040-0.632 mV | 0.053-0.580 mV | CI run |
+| th_offset (after trim) | 16 a corner | 0.005-0.622 mV | 0.003-0.458 mV | 0.022-0.710 mV | 0.024-0.757 mV | CI run |
 | switch_sfdr_mismatch, switch_sfdr_budget_mismatch | 8 | 94.27-96.20 dBc | 99.49-112.0 dBc | 97.34-99.59 dBc | 94.90-97.63 dBc | CI run |
-| th_sfdr_mismatch | 4 | 98.92-105.22 dBc | | | | CI run |
-| trim_span_mismatch | 8 | 24.34-24.87 mV | 20.80-21.27 mV | 26.17-26.69 mV | 27.29-27.88 mV | CI run |
+| th_sfdr_mismatch | 4 | 100.85-104.80 dBc | | | | CI run |
+| trim_span_mismatch, trim_span_margin_mismatch | 8 | 27.15-28.07 mV | 22.15-23.01 mV | 29.51-30.41 mV | 31.11-32.12 mV | CI run |
 
-The trim span is the tightest of these. Its smallest value, 20.61 mV, came at sf, 1.9 V,
--40 C over eight samples (see the crossings above). The pair alone keeps 8 dB over its 86 dBc
-budget on every sample.
+The trim span is the tightest of these. Its smallest value, 21.78 mV, came at sf, 1.9 V,
+-40 C over eight samples (21.63 mV with the units simulated one by one; see the crossings
+above), 0.78 mV over the 21.0 mV that the project keeps. The pair alone keeps 8 dB over its
+86 dBc budget on every sample.
