@@ -65,7 +65,8 @@ switch pair, entry 18).
 
 The bench switch_order runs the pair on gaybo_clkgen's phases with a full-scale input and reads
 10 turn-offs. m9 counts as open once its gate is within 0.3 V of both the plate and the input,
-and mcn as on once bhold reaches 0.3 V. The corners are from the CI run of commit b08a8fd, the
+and mcn as on once bhold reaches 0.3 V. The corners are from the CI run of commit b08a8fd (the same
+in that of e3dc412), the
 crossings from `signoff sim bench/crossings.toml switch_order` on commit 7b1d777, which read 18
 turn-offs, all on the extracted pair:
 
@@ -214,19 +215,20 @@ The bench `model` runs the extraction, the model through both paths on th_sfdr's
 (Icarus), and its own runs of th_sfdr, switch_sfdr and the curve in place, all at one corner.
 Its copy of th_sfdr runs at reltol 1e-5, because the comparison is made at up to 104 dBc and
 th_sfdr's reltol 1e-4 reads 0.5 dB high at ss_cold. Its figures at the four corners, from the
-bench `model` in the CI run of commit b08a8fd:
+bench `model` in the CI run of commit e3dc412:
 
 | corner | whole circuit | model | difference (<= 3 dB) | pair alone | model's switch alone | difference (<= 3 dB) | hold curve HD3, block run / in place |
 |---|---|---|---|---|---|---|---|
-| tt | 104.58 dBc | 104.70 dBc | 0.12 dB | 95.21 dBc | 94.85 dBc | 0.36 dB | -104.99 / -104.98 dBc |
-| ss_cold | 103.86 dBc | 101.24 dBc | 2.62 dB | 109.46 dBc | 106.92 dBc | 2.54 dB | -101.24 / -101.61 dBc |
-| ss_hot | 85.01 dBc | 84.07 dBc | 0.94 dB | 99.12 dBc | 98.82 dBc | 0.30 dB | -85.07 / -85.03 dBc |
-| ff_hot | 95.34 dBc | 95.10 dBc | 0.24 dB | 96.03 dBc | 96.95 dBc | 0.92 dB | -95.10 / -95.15 dBc |
+| tt | 103.89 dBc | 104.77 dBc | 0.88 dB | 95.21 dBc | 94.85 dBc | 0.36 dB | -104.77 / -104.87 dBc |
+| ss_cold | 100.11 dBc | 98.24 dBc | 1.87 dB | 109.46 dBc | 106.92 dBc | 2.54 dB | -98.24 / -98.40 dBc |
+| ss_hot | 85.65 dBc | 85.78 dBc | 0.13 dB | 99.12 dBc | 98.82 dBc | 0.30 dB | -85.78 / -85.75 dBc |
+| ff_hot | 97.43 dBc | 97.23 dBc | 0.20 dB | 96.03 dBc | 96.95 dBc | 0.92 dB | -97.25 / -97.32 dBc |
 
-The whole-circuit and pair-alone figures are on the extracted pair. The worst spur is HD3 at
+The whole-circuit figures are on the extracted leaves (pair and hold network extracted, OTA and
+DAC as units, folded), the pair-alone ones on the extracted pair. The worst spur is HD3 at
 every corner on both paths. In the whole circuit it comes from the hold stage. At ss_cold both
 paths are closest to their limits. There the hold curve's HD3 is the small difference of its
-E3 and E5 terms, and the whole circuit with a sine reads 2.6 dB better than its own DC curve.
+E3 and E5 terms, and the whole circuit with a sine reads 1.9 dB better than its own DC curve.
 The pair alone reads 109.5 dBc there, where the pedestal's cubic is under a microvolt: the
 pedestal deck runs at reltol 1e-6 for that reason (doc/failures.md, Model, entry 6). The
 whole-circuit path does not read S1's pedestal, and the row model_s1_pedestal guards that:
