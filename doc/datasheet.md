@@ -65,10 +65,9 @@ switch pair, entry 18).
 
 The bench switch_order runs the pair on gaybo_clkgen's phases with a full-scale input and reads
 10 turn-offs. m9 counts as open once its gate is within 0.3 V of both the plate and the input,
-and mcn as on once bhold reaches 0.3 V. The corners are from the CI run of commit b08a8fd (the same
-in that of e3dc412), the
-crossings from `signoff sim bench/crossings.toml switch_order` on commit 7b1d777, which read 18
-turn-offs, all on the extracted pair:
+and mcn as on once bhold reaches 0.3 V. The corners are from the CI run of commit b08a8fd (the
+same in that of e3dc412), the crossings from `signoff sim bench/crossings.toml switch_order` on
+commit 7b1d777, which read 18 turn-offs, all on the extracted pair:
 
 | corner | m9 open after s1 falls, latest | mcn on after m9 open, least (row mcn_after_m9, >= 0.5 ns) | bottom plate, lowest | top plate to gate (m8), largest |
 |---|---|---|---|---|
