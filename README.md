@@ -109,7 +109,8 @@ Rows of the project's own, in signoff/gaybo.toml and signoff/gaybo_hold_network.
 The rows at 1.9 V, -40 C run at tt, ff and ss processes (the ss column above is ss at 1.9 V,
 -40 C with high passives). At ss the gate of S1 lags its boost capacitor's top plate as S1
 closes, and mkq's gate-source and m8's drain-source reach 2.017-2.019 V; the four rows stand in
-`signoff/pending` with those figures, no fix tried yet (doc/failures.md, switch pair, entry 21).
+`signoff/pending` with those figures; three sizes tried on the schematic pair only moved the
+stress to the gate pull-down's cascode (doc/failures.md, switch pair, entry 21).
 
 The drawn pair's own configuration signs off with zero DRC errors, an LVS match (46 devices),
 an area of 3616 um2 (70.9 x 50.2 um) and two planted faults caught (a via left out of the

@@ -133,7 +133,14 @@ was made, and are named by bench). Newest blocks first within each section.
    the rows at 1.9 V, -40 C were run at ss as well as at tt and ff. Cause, as far as read: with
    slow pfets and the largest boost, m8 charges the gate from the top plate slower than the
    plate rises. Not fixed; the four rows are listed in signoff/pending. Runs: th_sfdr and
-   th_ready at ss_cold with vdd 1.9 V, -40 C, commit 5b9c5eb.
+   th_ready at ss_cold with vdd 1.9 V, -40 C, commit 5b9c5eb. Three sizes tried on the
+   schematic pair (th_sfdr at ss_cold and at ss, 1.9 V, -40 C, the other blocks as in e3dc412),
+   none a fix: the schematic pair as it is reads 2.033 V there, set by m7's drain-source, and
+   1.994 V on m7 even at ss_cold itself (the extracted pair: 1.972 and 1.943 V on m7); m8 at
+   4 um read 2.038 V and at 5 um 2.040 V, m9s at 0.42 um 2.038 V, each on m7. So a faster m8
+   only moves the stress to the gate pull-down's cascode, and the drawn pair's parasitics hold
+   that cascode about 50 mV lower than its schematic; the next attempt is at m7 and the pull-down's
+   timing, on the drawn pair.
 
 ## OTA, CMFB, trim DAC
 1. **vbp sat at 1.8 V.** Cause: the pin ibp and the net vbp were separate nets. Fix: joined
