@@ -231,3 +231,37 @@ proc gaybo::worst {pairs {mode -value}} {
     }
     return [lrange $best 0 1]
 }
+
+# Least-squares polynomial c0 + c1 x + ... + cn x^n through points {x y}, by the normal
+# equations; returns c0 .. cn. Errors on a singular fit.
+proc gaybo::polyfit {pts n} {
+    set m [expr {$n + 1}]
+    for {set i 0} {$i < $m} {incr i} {
+        for {set j 0} {$j <= $m} {incr j} { set a($i,$j) 0.0 }
+    }
+    foreach p $pts {
+        lassign $p x y
+        for {set i 0} {$i < $m} {incr i} {
+            for {set j 0} {$j < $m} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + pow($x, $i + $j)}]
+            }
+            set a($i,$m) [expr {$a($i,$m) + $y * pow($x, $i)}]
+        }
+    }
+    for {set k 0} {$k < $m} {incr k} {
+        set piv $k
+        for {set i $k} {$i < $m} {incr i} { if {abs($a($i,$k)) > abs($a($piv,$k))} { set piv $i } }
+        if {$a($piv,$k) == 0} { error "singular fit" }
+        for {set j 0} {$j <= $m} {incr j} {
+            set t $a($k,$j); set a($k,$j) $a($piv,$j); set a($piv,$j) $t
+        }
+        for {set i 0} {$i < $m} {incr i} {
+            if {$i == $k} continue
+            set r [expr {$a($i,$k) / $a($k,$k)}]
+            for {set j $k} {$j <= $m} {incr j} { set a($i,$j) [expr {$a($i,$j) - $r * $a($k,$j)}] }
+        }
+    }
+    set c {}
+    for {set i 0} {$i < $m} {incr i} { lappend c [expr {$a($i,$m) / $a($i,$i)}] }
+    return $c
+}

@@ -8,44 +8,10 @@
 # fewer than 7 levels or repeated levels end the run with an error.
 if {[llength $argv] != 1} { puts stderr "usage: pedestal.tcl FILE"; exit 2 }
 set file [lindex $argv 0]
+source [file join [file dirname [info script]] gaybo_meas.tcl]
 set A 0.6
 # a distance under 1 fV is printed as 1 fV (-295.6 dB), where the record's digits end anyway
 set floor 1e-15
-
-# Solves the normal equations of a least-squares polynomial of degree deg; returns c0 .. cdeg.
-proc polyfit {xs ys deg} {
-    set n [expr {$deg + 1}]
-    for {set i 0} {$i < $n} {incr i} {
-        for {set j 0} {$j <= $n} {incr j} { set M($i,$j) 0.0 }
-    }
-    foreach x $xs y $ys {
-        for {set i 0} {$i < $n} {incr i} {
-            for {set j 0} {$j < $n} {incr j} {
-                set M($i,$j) [expr {$M($i,$j) + pow($x, $i + $j)}]
-            }
-            set M($i,$n) [expr {$M($i,$n) + $y * pow($x, $i)}]
-        }
-    }
-    # Gauss-Jordan with partial pivoting
-    for {set c 0} {$c < $n} {incr c} {
-        set p $c
-        for {set r [expr {$c + 1}]} {$r < $n} {incr r} {
-            if {abs($M($r,$c)) > abs($M($p,$c))} { set p $r }
-        }
-        if {abs($M($p,$c)) < 1e-300} { error "the levels do not fix a degree-$deg fit" }
-        for {set j 0} {$j <= $n} {incr j} {
-            set t $M($c,$j); set M($c,$j) $M($p,$j); set M($p,$j) $t
-        }
-        for {set r 0} {$r < $n} {incr r} {
-            if {$r == $c} continue
-            set f [expr {$M($r,$c) / $M($c,$c)}]
-            for {set j $c} {$j <= $n} {incr j} { set M($r,$j) [expr {$M($r,$j) - $f * $M($c,$j)}] }
-        }
-    }
-    set out {}
-    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$M($i,$n) / $M($i,$i)}] }
-    return $out
-}
 
 if {[catch {
     if {![file exists $file]} { error "$file is missing" }
@@ -63,13 +29,15 @@ if {[catch {
     }
     if {[llength $xs] < 7} { error "$file: [llength $xs] levels, need at least 7" }
     if {[llength [lsort -real -unique $xs]] != [llength $xs]} { error "$file: a level repeats" }
-    lassign [polyfit $xs $ys 1] b0 b1
+    set pts {}
+    foreach x $xs y $ys { lappend pts [list $x $y] }
+    lassign [gaybo::polyfit $pts 1] b0 b1
     set worst 0.0
     foreach x $xs y $ys {
         set r [expr {abs($y - $b0 - $b1 * $x)}]
         if {$r > $worst} { set worst $r }
     }
-    set c3 [lindex [polyfit $xs $ys 3] 3]
+    set c3 [lindex [gaybo::polyfit $pts 3] 3]
     list $b0 $b1 $worst $c3
 } r]} { puts stderr "pedestal: $r"; exit 1 }
 lassign $r b0 b1 worst c3
