@@ -453,7 +453,7 @@ run simulates Magic's extraction as it is, without folding.
 Drawing it cost the whole circuit 4.5 dB at tt on the OTA of commit b61e029 (th_sfdr 100.01
 against 104.55 dBc on the schematic network; 100.40 against 105.27 at reltol 1e-5, so the drop
 is not the solver's), HD3 in both. Copies of the extraction with one group of capacitors taken
-out at a time (th_sfdr at tt, build/helperC, not kept) put 2.5 dB on B's capacitance to vss,
+out at a time (th_sfdr at tt, runs not kept) put 2.5 dB on B's capacitance to vss,
 0.3-0.4 dB each on T to vss, B+ to B- and T+ to T-, nothing on the 5 % extra Cs, and the rest
 on the drawn fingers; the groups add as phasors. Per fF, the capacitances to vss cost 2.5 to 5
 times more than the couplings between the sides, so the cost is common-mode load, not a slower
@@ -465,7 +465,7 @@ taking back at the read; that last step is inferred, not traced to a node. About
 gaps instead would also remove B+ to B-, and a copy with that much taken out read 101.26 dBc
 (+1.25 dB). That change is not drawn. With the OTA and trim DAC as their units (commit
 1ae1db2), the whole circuit reads 103.79 dBc at tt with the network extracted
-(build/lead/ths2_tt, not kept); the CI run's figures are in the README.
+(th_sfdr at tt, run not kept); the CI run's figures are in the README.
 
 ## Block budgets
 
@@ -474,14 +474,14 @@ Each block was sized to the budget below. Figures are from its block bench at tt
 | block | budget | measured | run |
 |---|---|---|---|
 | switch pair | SFDR alone >= 86 dBc, Ron <= 50 ohm, gate voltage <= 1.95 V, drain-source <= 1.98 V | 95.2 dBc (94.3 on a mismatch sample at tt), 39 ohm, gate 1.932 V at ff_hot and 1.973 V at sf, 1.9 V, -40 C (over the 1.95 V budget), drain-source 1.943 V at ss_cold | switch_sfdr (extracted), th_sfdr and th_ready, CI run; the pair's Ron deck |
-| OTA (as units) | A0 >= 70 dB, >= 60 dB at +/-0.6 V; GBW >= 60 MHz; PM >= 60 deg; <= 0.5 mA | 72.6 dB, 69.1 dB (61.5 dB at ss_hot, the lowest corner); 72.3 MHz; 73.7 deg; 0.43 mA (0.48 mA with the DAC) | ota_ac at the four corners with the DAC on the folding nodes (build/lead/oac, commit 5b9c5eb); the OTA's current alone from ota_ac without the DAC |
+| OTA (as units) | A0 >= 70 dB, >= 60 dB at +/-0.6 V; GBW >= 60 MHz; PM >= 60 deg; <= 0.5 mA | 72.6 dB, 69.1 dB (61.5 dB at ss_hot, the lowest corner); 72.3 MHz; 73.7 deg; 0.43 mA (0.48 mA with the DAC) | ota_ac at the four corners with the DAC on the folding nodes (commit 5b9c5eb); the OTA's current alone from ota_ac without the DAC |
 | OTA noise in hold | <= 140 uV | 132 uV (85 C, in the whole circuit) | th_noise |
 | CMFB | CM within 20 mV of vocm 2 us after power-up | 0.25 mV | ota_cmfb_tran |
 | trim DAC (as units) | span +/-21-26 mV, DNL <= 0.25 LSB, <= 40 uA | 27.5 mV (22.5-31.5 over the corners, over the budget's top at the hot corners), 0.234 LSB (worst of 8 samples), 50 uA (over budget) | trim_span; the current from ota_ac with and without the DAC |
 | comparator | resolves 5 mV in < 5 ns, no idle current | 0.37 ns, 5 nA idle (leakage) | cmp_decide |
 | bias | up within 2 us, <= 100 uA | 0.78 us, 45 uA (reference included) | bias_startup |
 | clock generator | S1 0.3-0.5 ns after p1e, bhold >= 1 ns after s1, <= 50 uA | 0.34 ns (0.26 at ff_hot, 0.46 at ss_hot), 1.74 ns (1.31 at ff_hot), 21.8 uA | clkgen_edges at tt, ff_hot, ss_hot, with the pair's new loads on s1, s1b and bhold |
-| hold-stage switches at ss_cold | S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm | 283, 580, 580, 880 ohm | hold_ron at ss_cold on the extracted hold network (build/lead/hr_ssc, commit b61e029) |
+| hold-stage switches at ss_cold | S3 <= 300 ohm, S2, S2x, S4 <= 1 kohm | 283, 580, 580, 880 ohm | hold_ron at ss_cold on the extracted hold network (commit b61e029) |
 
 The clock generator misses the lower end of its gap budget at ff_hot by 40 ps, because s1 now
 drives less gate (m9s and m6 went). The order still holds there, because S1 itself opens only
