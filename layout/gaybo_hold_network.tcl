@@ -26,7 +26,7 @@ catch {cellname delete (UNNAMED)}
 
 # ---------------------------------------------------------------- SIZES
 # W/L as in spice/gaybo_hold_network.spice; fingers: S3 7.5 um, S4 5 um, S2 one finger
-set CU 7.745       ;# unit MIM side: 16 a side give 2.001 pF at tt
+set CU 7.75        ;# unit MIM side: 16 a side give 2.00 pF at tt
 array set F {
     s2  {sky130_fd_pr__nfet_01v8     4   0.15 1}
     s3n {sky130_fd_pr__nfet_01v8_lvt 7.5 0.15 4}
