@@ -132,7 +132,11 @@ The CI run took 24.8 minutes of wall time and 187.0 CPU-minutes for `make test` 
 ended SIGNOFF PASS, signoff/gaybo.toml SIGNOFF OPEN (every failure is on `signoff/pending`:
 the four rows at ss, 1.9 V, -40 C). `signoff run --release` was not run. An earlier clean-clone
 run of commit 1ae1db2, before those rows also ran at ss and before ota_ac carried the DAC, ended
-SIGNOFF PASS for all three in 24.3 minutes and 178.5 CPU-minutes.
+SIGNOFF PASS for all three in 24.3 minutes and 178.5 CPU-minutes. A later clean-clone run, of
+commit 39151f1 (after e3dc412: docs, the reasons in signoff/pending and one least-squares fit
+shared by the model's extraction and meas/pedestal.tcl), gave the same verdicts and the same
+figures in 26.1 minutes and 197.4 CPU-minutes: the same work takes 5 % more or less from run
+to run here, so CI keeps only a few CPU-minutes of the 200-minute budget in hand.
 
 Where the CI time goes, per bench, from the run folders of the CI run (each run's first file to
 its last, one ngspice thread a run; the sum, 184.6 minutes, sits within the 187.0 CPU-minutes
